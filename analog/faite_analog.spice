@@ -1,0 +1,19 @@
+* FAITE analog top level
+.subckt faite_analog vdd vss iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout
+xbias vdd vss iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring faite_bias
+xladref vdd vss pd pdb vref ib_ladref rtop rtop foot faite_ladder_ref
+xservo vdd vss pd pdb ib_servo vga gl gl faite_servo
+xladder vdd vss pd pdb gl foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+xpair vss vga vtap id2 faite_pair
+xtl vdd vss pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
+xring vdd vss pd pdb vref iout ib_ring fout faite_ring
+
+* wire estimates between blocks
+Cwire_vga vga vss 10f
+Cwire_gl gl vss 20f
+Cwire_vtap vtap vss 20f
+Cwire_foot foot vss 20f
+Cwire_id2 id2 vss 10f
+Cwire_iout iout vss 10f
+Cwire_pdb pdb vss 20f
+.ends faite_analog

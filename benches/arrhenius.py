@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Arrhenius trim and fit on the whole analog macro"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from faite import arrhenius  # noqa: E402
+
+TARGET_EV = 0.2
+START_CODE = 50
+TRIM_TEMPS = (0.0, 100.0)
+FIT_TEMPS = (-20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0)
+ENABLE_S = 100e-6
+PERIODS = 4
+
+# nominal ring frequency at the 0.2 eV tap, to size each run
+F_27C_HZ = 630.0
+SETTLE_AT_MINUS20_S = 45e-3
+
+DECK = """* arrhenius run at {temp} C, tap {code}
+.include {header}
+.include {netlist}
+.include {root}/analog/faite_analog.spice
+
+* supply and bench references
+vsup vdd 0 {vdd}
+iin 0 iref {iref}
+rin iref 0 1g
+vvref vref_s 0 {vref}
+rvref vref_s vref 10k
+
+* enable and tap pins
+vpd pd_s 0 pulse({vdd} 0 {enable} 1n 1n 1 2)
+rpd pd_s pd 1k
+{taps}
+
+xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
+
+* clock-buffer input and wire on fout
+xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+cwire fout 0 20f
+
+.control
+set num_threads=1
+option temp={temp}
+save v(fout)
+tran {step} {stop} 0 {maxstep}
+wrdata {out} v(fout)
+.endc
+.end
+"""
+
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "iref": float(os.environ["SIGNOFF_IREF"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        sys.exit(f"arrhenius: {missing} is not set; run this through signoff")
+
+
+def expected_hz(temp_c):
+    x = arrhenius.reciprocal_kt([temp_c, 27.0])
+    return F_27C_HZ * float(np.exp(-TARGET_EV * (x[0] - x[1])))
+
+
+def run_length(temp_c):
+    # Settling scales with 1/IOUT, so a hot run needs less time before its periods.
+    f = expected_hz(temp_c)
+    settle = max(8e-3, SETTLE_AT_MINUS20_S * expected_hz(-20.0) / f)
+    return ENABLE_S + settle + (2 * PERIODS + 3) / f, f
+
+
+def simulate(setup, temp_c, code):
+    folder = setup["folder"] / f"t{temp_c:+.0f}_c{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    stop, f = run_length(temp_c)
+    taps = "\n".join(
+        f"vtap{bit} tap{bit}_s 0 {setup['vdd'] if code >> bit & 1 else 0}\nrtap{bit} tap{bit}_s tap{bit} 1k"
+        for bit in range(6))
+    deck = DECK.format(temp=temp_c, code=code, header=setup["header"], netlist=setup["netlist"],
+                       root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"],
+                       enable=ENABLE_S, taps=taps, step=f"{1 / f / 2000:.3e}", stop=f"{stop:.4e}",
+                       maxstep=f"{1 / f / 500:.3e}", out="fout.txt")
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed at {temp_c} C, tap {code}; see {folder}/run.log")
+    data = np.loadtxt(folder / "fout.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise RuntimeError(f"no fout waveform at {temp_c} C, tap {code}")
+    return arrhenius.frequency(data[:, 0], data[:, 1], setup["vdd"] / 2, periods=PERIODS)
+
+
+def sweep(setup, pool, temps, code):
+    jobs = {temp: pool.submit(simulate, setup, temp, code) for temp in temps}
+    return {temp: job.result() for temp, job in jobs.items()}
+
+
+def main():
+    setup = corner()
+    workers = int(os.environ.get("FAITE_WORKERS", min(7, os.cpu_count() or 1)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # measure the start code at 0 and 100 C
+        code = START_CODE
+        trims = []
+        f = sweep(setup, pool, TRIM_TEMPS, code)
+        e0 = arrhenius.two_point_e0(f[0.0], f[100.0])
+        print(f"tap {code}: two-point E0 {e0:.4f} eV", flush=True)
+        trims.append((code, e0))
+        untrimmed = e0
+
+        # correct in proportion, then by secant while the code still moves
+        next_code = arrhenius.trim_code(code, e0, TARGET_EV)
+        for _ in range(2):
+            if next_code == code:
+                break
+            code = next_code
+            f = sweep(setup, pool, TRIM_TEMPS, code)
+            e0 = arrhenius.two_point_e0(f[0.0], f[100.0])
+            print(f"tap {code}: two-point E0 {e0:.4f} eV", flush=True)
+            trims.append((code, e0))
+            next_code = arrhenius.secant_code(*trims[-2], *trims[-1], TARGET_EV)
+
+        # fit over the whole range at the trimmed code
+        rest = [t for t in FIT_TEMPS if t not in TRIM_TEMPS]
+        f.update(sweep(setup, pool, rest, code))
+    freqs = [f[t] for t in FIT_TEMPS]
+    e0_fit, _, deviation = arrhenius.arrhenius_fit(FIT_TEMPS, freqs)
+
+    for temp, value in zip(FIT_TEMPS, freqs):
+        name = f"m{-temp:.0f}" if temp < 0 else f"{temp:.0f}"
+        print(f"f_hz_{name} = {value:.6g}")
+    print(f"trim_code = {code}")
+    print(f"e0_start_ev = {untrimmed:.5f}")
+    print(f"e0_fit_ev = {e0_fit:.5f}")
+    print(f"e0_error_ev = {abs(e0_fit - TARGET_EV):.5f}")
+    print(f"lnf_deviation = {deviation:.5f}")
+
+
+if __name__ == "__main__":
+    main()

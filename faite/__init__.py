@@ -1,0 +1,1 @@
+"""FAITE measurement and model scripts."""

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the runs named.
+
+## Sensing pair
+
+**The 0.2 eV tap sat near code 50, not 42.** A scratch sweep of the core with an ideal ring load gave E0 = 0.184 eV at code 42 and 0.22 eV at code 55 at tt, because MA at 500 nA in a W/L = 11 unit is in moderate inversion and the effective slope factor is near 1.6. The arrhenius search starts at code 50, which leaves about 13 codes of range above the 0.2 eV setting.
+
+**Cascodes on the pair slowed start-up.** A cascode on MB moves its drain node by the log of the current at enable, and that node carries 16 units of drain junction, so its time constant at 0.8 nA was about 8 ms. MA is a plain diode and MB's drain goes straight to the translinear input. The drain-voltage difference costs about 12% of ID2 through DIBL, which is almost the same at every temperature, and a scratch sweep showed no change in linearity between drain levels of 0.8 and 1.4 V.
+
+## Translinear loop
+
+**Four sources on one node only mirrored.** The first loop put M1 and M4 on vss and M2 and M3 on a follower node with 16 to 1 sizing. A scratch sweep gave IOUT proportional to ID2 to the power 0.9 and an IOUT/ID2 ratio that moved from 1.66 to 1.20 over temperature, because M4 at 17 nA in a W/L = 1 unit left weak inversion and its drain sat 0.6 V above M3's. The loop now uses four equal units, M1 and M4 on a raised node sa and M2 and M3 on the follower node sb, with the same low-threshold cascode on M1, M3 and M4. The translinear bench gives 0.77% at tt and 1.4% at ss_cold.
+
+**Short clamps leaked at ff_hot.** With power-down clamps of L = 0.15 um on the nA nodes, the translinear bench at ff_hot gave a 98% product-law error, because a clamp's off current at 100 C is comparable to a 1.25 nA input. The clamps are now L = 1 to 2 um, and the pfet clamp is pfet_01v8_hvt. The error at ff_hot is 0.66%.
+
+**A 1 GOhm source impedance was not a real source at nA.** At 1.1 V the bench's 1 GOhm beside the ID2 input took 1.1 nA of a 1.25 nA signal. The translinear bench uses 1 TOhm.
+
+## Servo and ladder reference
+
+**A diode that raised the pair's source closed a second loop.** With the raise shared by MA and MB, the servo's loop gain measured +17 dB of positive feedback through MB's current. The servo bench now loads the servo with the real pair, ladder and translinear cells, and the pair's source is raised by a resistor.
+
+**The ladder OTA's tail was starved at ss_cold.** A PMOS input pair needs about 1 V of gate-source at -20 C, which left 0.02 V across the tail at 1.62 V. The OTA uses a low-threshold NMOS pair, with 0.18 to 0.30 V across its tail.
+
+**The ladder OTA's offset moved with corner and temperature.** A simple OTA with 40 dB of gain left 2.5 to 5 mV between rtop and vref. Self-cascoded input pair and load give 60 dB, and rtop stays within 0.6 mV of vref.
+
+**Trapezoidal integration showed a false power-down current.** After the pd edge, 35 to 240 nA persisted in the servo bench. Gear integration shows 0.1 nA, so the loop benches use `option method=gear` for their transients.
+
+**The copy of I_R has a random error of about 1.3% rms.** Five to eight mismatch samples at tt gave that spread. Stacking the bottom devices halves it but costs headroom at ss_cold and accuracy at a 0.2 V foot at ff_hot. The error is a gain term, which the two-point trim removes, so the unstacked copy stays.
+
+## Logic
+
+**The Icarus bridge carries 32 bits a port.** acc read as 784 times 2^32 in the first cosimulation. The d_cosim build wraps faite_logic in faite_logic_cosim, which splits acc into two 32-bit halves.
+
+**A `>` in an ngspice control line is a redirection.** A bit loop that compared with `>` wrote a stray file and read zero. Comparisons use `gt`.
