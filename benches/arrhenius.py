@@ -14,15 +14,16 @@ sys.path.insert(0, str(ROOT))
 from faite import arrhenius  # noqa: E402
 
 TARGET_EV = 0.2
-START_CODE = 50
+START_CODE = 49
 TRIM_TEMPS = (0.0, 100.0)
 FIT_TEMPS = (-20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0)
 ENABLE_S = 100e-6
-PERIODS = 4
+PERIODS = 3
 
 # nominal ring frequency at the 0.2 eV tap, to size each run
 F_27C_HZ = 630.0
-SETTLE_AT_MINUS20_S = 45e-3
+# IOUT settles within 2% in under 3 ms at ss_cold and -20 C (startup bench), about half a period
+SETTLE_PERIODS = 3
 
 DECK = """* arrhenius run at {temp} C, tap {code}
 .include {header}
@@ -42,6 +43,10 @@ rpd pd_s pd 1k
 {taps}
 
 xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
+
+* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
+* and show false double edges on fout.
+.option method=gear
 
 * clock-buffer input and wire on fout
 xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -79,10 +84,9 @@ def expected_hz(temp_c):
 
 
 def run_length(temp_c):
-    # Settling scales with 1/IOUT, so a hot run needs less time before its periods.
+    # Settling scales with 1/IOUT and so with the period.
     f = expected_hz(temp_c)
-    settle = max(8e-3, SETTLE_AT_MINUS20_S * expected_hz(-20.0) / f)
-    return ENABLE_S + settle + (2 * PERIODS + 3) / f, f
+    return ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f, f
 
 
 def simulate(setup, temp_c, code):
@@ -95,7 +99,7 @@ def simulate(setup, temp_c, code):
     deck = DECK.format(temp=temp_c, code=code, header=setup["header"], netlist=setup["netlist"],
                        root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"],
                        enable=ENABLE_S, taps=taps, step=f"{1 / f / 2000:.3e}", stop=f"{stop:.4e}",
-                       maxstep=f"{1 / f / 500:.3e}", out="fout.txt")
+                       maxstep=f"{1 / f / 1000:.3e}", out="fout.txt")
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -114,7 +118,8 @@ def sweep(setup, pool, temps, code):
 
 def main():
     setup = corner()
-    workers = int(os.environ.get("FAITE_WORKERS", min(7, os.cpu_count() or 1)))
+    # two simulations at once, since signoff already runs corners and samples side by side
+    workers = int(os.environ.get("FAITE_WORKERS", 2))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # measure the start code at 0 and 100 C
         code = START_CODE

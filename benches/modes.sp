@@ -9,38 +9,40 @@ vvref vref_s 0 {vref}
 rvref vref_s vref 10k
 
 * clock and reset
-Vclk clk_s 0 pulse(0 {vdd} 20u 1n 1n {0.5/32768 - 1n} {1/32768})
+Vclk clk_s 0 pulse(0 {vdd} 20u 100n 100n {0.5/32768 - 100n} {1/32768})
 Rclk clk_s clk 1k
 Vrst rst_s 0 pulse(0 {vdd} 100u 1n 1n 1 2)
 Rrst rst_s rst_n 1k
 
-* Enable at 1 ms. Power down from 96 ms and enable again at 101.5 ms, 1 ms before
-* the boundary that a free-running window timer would have had at 102.5 ms.
-Vpd pd_s 0 pwl(0 {vdd} 1m {vdd} 1.001m 0 96m 0 96.001m {vdd} 101.5m {vdd} 101.501m 0)
+* Windows of 2048 clk cycles. The first opens 2^11 cycles after the enable at 1 ms, near 63.53 ms,
+* and the later boundaries fall near 126.03, 188.53, 251.03 and 313.53 ms.
+* Power down from 255 ms and enable again at 312.53 ms, 1 ms before the boundary that a
+* free-running window timer would have had.
+Vpd pd_s 0 pwl(0 {vdd} 1m {vdd} 1.001m 0 255m 0 255.001m {vdd} 312.53m {vdd} 312.531m 0)
 Rpd pd_s pd 1k
 
-* n = 1, then n = 4 from 80 ms (inside the third window, which is discarded), then n = 2 from 110 ms
-Vnsel1 nsel1_s 0 pwl(0 0 80m 0 80.001m {vdd} 110m {vdd} 110.001m 0)
+* n = 1, then n = 4 from 150 ms (the second window is discarded), then n = 2 from 260 ms
+Vnsel1 nsel1_s 0 pwl(0 0 150m 0 150.001m {vdd} 260m {vdd} 260.001m 0)
 Rnsel1 nsel1_s nsel1 1k
-Vnsel0 nsel0_s 0 pwl(0 0 80m 0 80.001m 0 110m 0 110.001m {vdd})
+Vnsel0 nsel0_s 0 pwl(0 0 260m 0 260.001m {vdd})
 Rnsel0 nsel0_s nsel0 1k
-* clear for 100 us at 120 ms
-Vclear clear_s 0 pwl(0 0 120m 0 120.001m {vdd} 120.1m {vdd} 120.101m 0)
+
+* clear for 100 us at 270 ms
+Vclear clear_s 0 pwl(0 0 270m 0 270.001m {vdd} 270.1m {vdd} 270.101m 0)
 Rclear clear_s clear 1k
 
-* windows of 256 clk cycles
 Vone one 0 {vdd}
 Vzero zero 0 0
-Rwsel2 zero wsel2 1k
+Rwsel2 one wsel2 1k
 Rwsel1 zero wsel1 1k
-Rwsel0 one wsel0 1k
+Rwsel0 zero wsel0 1k
 
-* tap 32
-rtap0 zero tap0 1k
-rtap1 zero tap1 1k
+* tap 51, about 512 Hz at 27 C, 32 edges a window
+rtap0 one tap0 1k
+rtap1 one tap1 1k
 rtap2 zero tap2 1k
 rtap3 zero tap3 1k
-rtap4 zero tap4 1k
+rtap4 one tap4 1k
 rtap5 one tap5 1k
 
 xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
@@ -75,16 +77,20 @@ Adone [d_done] [window_done] to_analog
 
 .csparam supply={vdd}
 
+* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
+* and show false double edges on fout.
+.option method=gear
+
 .control
 set num_threads=1
 save clk fout window_done pd
-tran 1u 191m 0 2u
+tran 0.4u 566m 0 1.56u
 
 * time from the second enable to the window that the first window_done after it closes
 let half = supply / 2
-meas tran tdone when v(window_done)=$&half rise=1 td=101.6m
-let window_open = tdone - (68 + 256) / 32768
-let enable_to_window_ms = (window_open - 101.5m) * 1000
+meas tran tdone when v(window_done)=$&half rise=1 td=312.6m
+let window_open = tdone - (68 + 2048) / 32768
+let enable_to_window_ms = (window_open - 312.53m) * 1000
 echo "enable_to_window_ms = $&enable_to_window_ms"
 
 * Leave the record for the accumulator check

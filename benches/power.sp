@@ -29,14 +29,18 @@ cwire fout 0 20f
 
 .csparam supply={vdd}
 
+* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
+* and show false double edges on fout.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vsup) v(fout)
-tran 0.1u 8m 0 1u
-meas tran isup avg i(vsup) from=4m to=8m
-meas tran fring trig v(fout) val=0.9 rise=10 targ v(fout) val=0.9 rise=110
+tran 0.1u 3m 0 0.1u
+meas tran isup avg i(vsup) from=2m to=3m
+meas tran fring trig v(fout) val=0.9 td=2m rise=1 targ v(fout) val=0.9 td=2m rise=21
 let active_uw = -isup * supply * 1e6
-let fout_khz = 100 / fring / 1000
+let fout_khz = 20 / fring / 1000
 echo "active_uw = $&active_uw"
 echo "fout_khz = $&fout_khz"
 .endc

@@ -70,7 +70,7 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - C2
      - With the ring on vdd, f changes 1.30 times from 1.62 to 1.98 V at fixed IOUT, 2.8 times in stress at n = 4.
      - Serious
-     - See the ring's datasheet entry; the supply ratio is measured.
+     - The ring stages run from a 1.2 V rail that an OTA inside faite_ring holds at twice vref, with a level shift into the output stage. f changes by less than 0.01% from 1.62 to 1.98 V.
      - ``benches/ring_supply.sp``
    * - C3
      - The Arrhenius rows must hold on extracted transistors, but the plan's decks simulate schematics only.

@@ -25,8 +25,12 @@ def rising_edges(time, volts, threshold):
         raise ValueError("time and voltage must be equal 1-D arrays of two or more samples")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
         raise ValueError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+
+    # keep the last of repeated time points, which ngspice writes at breakpoints
+    keep = np.append(np.diff(time) > 0, True)
+    time, volts = time[keep], volts[keep]
 
     # interpolate each upward threshold crossing
     below = volts[:-1] < threshold
@@ -36,7 +40,7 @@ def rising_edges(time, volts, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency(time, volts, threshold, periods=4, tolerance=5e-3):
+def frequency(time, volts, threshold, periods=3, tolerance=5e-3):
     """Frequency over the last `periods` periods, checked against the periods before them."""
     edges = rising_edges(time, volts, threshold)
     if edges.size < 2 * periods + 1:

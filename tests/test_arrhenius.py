@@ -141,3 +141,10 @@ def test_fit_refuses_bad_input(freqs):
 def test_fit_refuses_a_repeated_temperature():
     with pytest.raises(ValueError):
         arrhenius.arrhenius_fit([0.0, 0.0, 100.0], [1.0, 2.0, 3.0])
+
+
+def test_repeated_time_points_are_read():
+    time, volts = square(1000.0, 0.5, 10e-3, samples=10001)
+    time = np.insert(time, 5000, time[5000])
+    volts = np.insert(volts, 5000, volts[5000])
+    assert arrhenius.frequency(time, volts, 0.9) == pytest.approx(1000.0, rel=1e-3)

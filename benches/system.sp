@@ -1,77 +1,0 @@
-FAITE whole circuit, n = 2
-.include analog/faite_analog.spice
-
-* supply and bench references
-vsup vdd 0 {vdd}
-iin 0 iref {iref}
-rin iref 0 1g
-vvref vref_s 0 {vref}
-rvref vref_s vref 10k
-
-* clock, reset, enable at 1 ms, n = 2, windows of 256 clk cycles
-Vclk clk_s 0 pulse(0 {vdd} 20u 1n 1n {0.5/32768 - 1n} {1/32768})
-Rclk clk_s clk 1k
-Vrst rst_s 0 pulse(0 {vdd} 100u 1n 1n 1 2)
-Rrst rst_s rst_n 1k
-Vpd pd_s 0 pulse({vdd} 0 1m 1n 1n 1 2)
-Rpd pd_s pd 1k
-Vone one 0 {vdd}
-Vzero zero 0 0
-Rnsel1 zero nsel1 1k
-Rnsel0 one nsel0 1k
-Rwsel2 zero wsel2 1k
-Rwsel1 zero wsel1 1k
-Rwsel0 one wsel0 1k
-Rclear zero clear 1k
-
-* tap 32, a ring of a few kHz, so that each window holds 20 edges or more at every corner
-rtap0 zero tap0 1k
-rtap1 zero tap1 1k
-rtap2 zero tap2 1k
-rtap3 zero tap3 1k
-rtap4 zero tap4 1k
-rtap5 one tap5 1k
-
-xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
-
-* clock-buffer input and wire on fout
-xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-cwire fout 0 20f
-
-* Bridge the pins into the logic
-Ainputs [clk rst_n fout pd nsel1 nsel0 wsel2 wsel1 wsel0 clear]
-+ [d_clk d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear] to_digital
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
-
-* Logic under test
-Alogic [d_clk d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear]
-+ [
-+ d_acc63 d_acc62 d_acc61 d_acc60 d_acc59 d_acc58 d_acc57 d_acc56 d_acc55 d_acc54 d_acc53 d_acc52
-+ d_acc51 d_acc50 d_acc49 d_acc48 d_acc47 d_acc46 d_acc45 d_acc44 d_acc43 d_acc42 d_acc41 d_acc40
-+ d_acc39 d_acc38 d_acc37 d_acc36 d_acc35 d_acc34 d_acc33 d_acc32 d_acc31 d_acc30 d_acc29 d_acc28
-+ d_acc27 d_acc26 d_acc25 d_acc24 d_acc23 d_acc22 d_acc21 d_acc20 d_acc19 d_acc18 d_acc17 d_acc16
-+ d_acc15 d_acc14 d_acc13 d_acc12 d_acc11 d_acc10 d_acc9 d_acc8 d_acc7 d_acc6 d_acc5 d_acc4 d_acc3
-+ d_acc2 d_acc1 d_acc0
-+ d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
-+ d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
-+ d_done d_overflow] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/faite_logic.vvp"]
-
-* Bridge window_done back for the record
-Adone [d_done] [window_done] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd}
-
-.control
-set num_threads=1
-save clk fout window_done pd
-tran 1u 92m 0 2u
-
-* Leave the record for the accumulator check
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata logic_wave.txt v(clk) v(fout) v(window_done)
-eprvcd d_acc0 d_acc1 d_acc2 d_acc3 d_acc4 d_acc5 d_acc6 d_acc7 d_acc8 d_acc9 d_acc10 d_acc11 d_acc12 d_acc13 d_acc14 d_acc15 d_acc16 d_acc17 d_acc18 d_acc19 d_acc20 d_acc21 d_acc22 d_acc23 d_acc24 d_acc25 d_acc26 d_acc27 d_acc28 d_acc29 d_acc30 d_acc31 d_acc32 d_acc33 d_acc34 d_acc35 d_acc36 d_acc37 d_acc38 d_acc39 d_acc40 d_acc41 d_acc42 d_acc43 d_acc44 d_acc45 d_acc46 d_acc47 d_acc48 d_acc49 d_acc50 d_acc51 d_acc52 d_acc53 d_acc54 d_acc55 d_acc56 d_acc57 d_acc58 d_acc59 d_acc60 d_acc61 d_acc62 d_acc63 d_nsel0 d_nsel1 d_wsel0 d_wsel1 d_wsel2 d_clear > logic.vcd
-.endc
-.end

@@ -28,6 +28,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The copy of I_R has a random error of about 1.3% rms.** Five to eight mismatch samples at tt gave that spread. Stacking the bottom devices halves it but costs headroom at ss_cold and accuracy at a 0.2 V foot at ff_hot. The error is a gain term, which the two-point trim removes, so the unstacked copy stays.
 
+## Ring
+
+**f followed the supply.** With the stages on vdd, f changed by 1.24 times at 3.5 nA and 1.30 times at 167 nA from 1.62 to 1.98 V. The stages now run from a 1.2 V rail, twice vref, and ring_supply gives ratios of 0.99999 and 0.99995.
+
+**The rail sagged at ss_cold.** A divider of regular pfets carried only pA at 0.6 V, so its midpoint did not follow the rail, which fell to 0.86 V at -20 C. The divider uses pfet_01v8_lvt devices with L = 16 um.
+
+**The rail rose at ff_hot with a light load.** A low-threshold pass device leaked more than the ring drew at 100 C, and the rail reached 1.25 V. The pass device is a regular pfet.
+
+**The OTA drew 4 uA in power-down.** Its input pair drove the clamp on the pass gate. In power-down the pass device is held off and the rail is tied to vdd by a switch of its own.
+
+**The Schmitt stage kicked its own input back.** At -20 C the stage's edge coupled through its gate capacitance into the weakly driven input sa and gave a second fout edge. An 8 fF capacitor from fout to sa kicked it onward instead and was clean at a maximum step of a thousandth of a ring period. At coarser steps ngspice crossed that stiff loop twice, and a whole-circuit run at a 2 us step showed 100 glitches of tens of ns on fout, which the logic read as unknown and turned acc unknown. A grounded 20 fF on sa in its place still let one falling edge at -20 C fail and return high. A grounded 100 fF ran clean at -20 C at a step of a thousandth of a period and at 0 C and 100 C at a two-hundredth. At -20 C and a step of a two-hundred-and-twenty-sixth it still showed one 1.3 us double edge during start-up, so arrhenius keeps its maximum step at a thousandth of the expected period and the whole-circuit benches at 1 us.
+
 ## Logic
 
 **The Icarus bridge carries 32 bits a port.** acc read as 784 times 2^32 in the first cosimulation. The d_cosim build wraps faite_logic in faite_logic_cosim, which splits acc into two 32-bit halves.

@@ -1,0 +1,34 @@
+# FAITE datasheet
+
+FAITE counts a ring oscillator whose frequency follows exp(-E0/kT), so the accumulator grows at the rate at which an Arrhenius wear-out mechanism of activation energy n·E0 consumes lifetime. You set E0 with the tap, trim it once at two temperatures, and choose n and the window for the mechanism that you track. Read acc once a day.
+
+## Operation
+
+Hold pd high and rst_n low at power-up. Release rst_n, set tap, n_select and window_select, then bring pd low. The window timer restarts when pd falls, and the first window opens 2^11 clk cycles (62.5 ms) later, after IOUT has settled. Windows then follow back to back. At the end of each window the logic raises the window's count to the n-th power, adds it to acc and pulses window_done for one clk cycle, with count and acc updated together 68 clk cycles after the window's last sample.
+
+A change of n_select or window_select takes effect at the next window boundary, and the window in which it changed is discarded. A window during which pd is high is discarded too. clear, sampled on a rising clk edge, zeroes acc and overflow. overflow is sticky: it is set when acc saturates at 2^64 - 1 or when a window's count passes 65535, where the count saturates.
+
+## Trim
+
+ΔV is (25 + tap) × 4 mV, and E0 is close to ΔV/1.6 at every corner. Trim at 0 C and 100 C with n = 1:
+
+1. Measure the ring frequency at both temperatures, from at least three ring periods, or through count with windows of 250 ms or more.
+2. Compute E0 = k·ln(f100/f0)/(1/273.15 K - 1/373.15 K).
+3. Set tap to round((25 + tap) × 0.2 eV / E0 - 25), and measure once more. If E0 is still more than half a step (about 1.4 meV) from its target, correct again from the two measurements.
+
+The tap that gives 0.2 eV was 49 at tt and ff_hot and 48 at ss_cold in the arrhenius runs listed in the README.
+
+## Window for each setting
+
+A day at 100 C must leave acc below 2^64, and each count must stay below 65535. The table gives the longest window that meets both with a factor of two to spare on acc, from the ring frequencies at ff_hot and 100 C. `tests/test_window_table.py` checks every row.
+
+| setting | ring at ff_hot, 100 C | n | window_select | window | count a window | acc after a day |
+|---|---|---|---|---|---|---|
+| tap 0 | 176.8 kHz | 1 | 6 | 250 ms | 44,210 | 1.5e10 |
+| tap 0 | 176.8 kHz | 2 | 6 | 250 ms | 44,210 | 6.8e14 |
+| tap 0 | 176.8 kHz | 4 | 0 | 3.9 ms | 691 | 5.0e18 |
+| 0.2 eV (tap 49) | 3.405 kHz | 1 | 7 | 500 ms | 1,703 | 2.9e8 |
+| 0.2 eV (tap 49) | 3.405 kHz | 2 | 7 | 500 ms | 1,703 | 5.0e11 |
+| 0.2 eV (tap 49) | 3.405 kHz | 4 | 7 | 500 ms | 1,703 | 1.5e18 |
+
+Tap 0 gives the fastest ring of any setting, so its rows bound every setting below 0.2 eV. The frequencies come from the power bench at ff_hot (tap 0, fout_khz) and the arrhenius bench at ff_hot (f_hz_100 after the trim).
