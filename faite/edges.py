@@ -312,3 +312,36 @@ def measure_files(wave_path, vcd_path, vdd, latency=LATENCY_CYCLES):
     return measure(columns["time"], wave_column(columns, "clk"), wave_column(columns, "fout"),
                    wave_column(columns, "window_done"), vdd, bus(traces, "d_acc", ACC_BITS),
                    bus(traces, "d_nsel", 2), bus(traces, "d_wsel", 3), clear, latency)
+
+
+def named_trace(traces, stem):
+    found = [name for name in traces if re.fullmatch(rf"(?:.*\.)?{re.escape(stem)}", name)]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one trace named {stem}, found {len(found)}")
+    return traces[found[0]]
+
+
+def step_wave(trace, times, vdd):
+    """A digital trace as a 0 to vdd waveform sampled at the given times."""
+    values = trace.at(times)
+    if any(value is None for value in values):
+        raise MeasurementError("a digital trace is unknown inside the record")
+    return np.array(values, dtype=float) * vdd
+
+
+def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES):
+    """measure() on an eprvcd dump alone, with clk, fout and window_done as the logic saw them.
+
+    The VCD must hold d_clk, d_fout and d_done besides the buses that measure_files reads.
+    Each change is sampled just before and at its time, so every edge crosses vdd/2 at its event.
+    """
+    traces = read_vcd(vcd_path)
+    signals = [named_trace(traces, stem) for stem in ("d_clk", "d_fout", "d_done")]
+    changes = np.unique(np.concatenate([trace.times for trace in signals]))
+    start = max(trace.times[0] for trace in signals)
+    changes = changes[changes > start]
+    time = np.unique(np.concatenate([[start], changes - 1e-13, changes]))
+    clk, fout, done = (step_wave(trace, time, vdd) for trace in signals)
+    clear = next((trace for name, trace in traces.items() if re.fullmatch(r"(?:.*\.)?d_clear", name)), None)
+    return measure(time, clk, fout, done, vdd, bus(traces, "d_acc", ACC_BITS), bus(traces, "d_nsel", 2),
+                   bus(traces, "d_wsel", 3), clear, latency)

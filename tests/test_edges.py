@@ -251,3 +251,53 @@ def test_first_window_edge():
     clk_edges = clk_time(np.arange(3000))
     assert edges.first_window_edge(clk_edges, clk_time(10) + 1e-9) == 11 + 2048
     assert edges.LATENCY_CYCLES == LATENCY_CYCLES
+
+
+def write_digital_vcd(record, folder):
+    """The record as an eprvcd dump that also holds d_clk, d_fout and d_done."""
+    write_files(record, folder)
+    text = (folder / edges.VCD_FILE).read_text()
+    half = VDD / 2
+    extra = {"d_clk": record.clk, "d_fout": record.fout, "d_done": record.done}
+    codes = {name: code for name, code in zip(extra, "xyz")}
+    head, body = text.split("$enddefinitions $end")
+    head += "".join(f"$var wire 1 {codes[name]} {name} $end\n" for name in extra)
+    events = {}
+    for name, wave in extra.items():
+        level = (wave > half).astype(int)
+        for index in np.nonzero(np.diff(level))[0] + 1:
+            events.setdefault(round(record.time[index] * 1e9), []).append(f"{level[index]}{codes[name]}")
+    lines = body.splitlines()
+    start = lines.index("$end")
+    dumped = lines[:start] + [f"0{codes[name]}" for name in extra] + lines[start:]
+    timed = {}
+    stamp = None
+    for line in dumped[start + 4:]:
+        if line.startswith("#"):
+            stamp = int(line[1:])
+            timed.setdefault(stamp, [])
+        elif stamp is not None:
+            timed[stamp].append(line)
+    for stamp, changes in events.items():
+        timed.setdefault(stamp, []).extend(changes)
+    out = dumped[:start + 4] + [item for stamp in sorted(timed) for item in [f"#{stamp}"] + timed[stamp]]
+    (folder / edges.VCD_FILE).write_text(head + "$enddefinitions $end" + "\n".join(out) + "\n")
+
+
+def test_vcd_alone_known_answer(tmp_path):
+    print("Known answer from the digital traces alone")
+    # The dump resolves 1 ns, so no ring edge is placed within a few ns of a sampling edge here.
+    record = Record(REGULAR, 2)
+    write_digital_vcd(record, tmp_path)
+    result = edges.measure_vcd(tmp_path / edges.VCD_FILE, VDD)
+    assert [window.edges for window in result.windows] == record.counts
+    assert result.error_pct == 0.0
+
+
+def test_vcd_alone_needs_the_clock(tmp_path):
+    record = Record(REGULAR, 2)
+    write_digital_vcd(record, tmp_path)
+    vcd = tmp_path / edges.VCD_FILE
+    vcd.write_text(vcd.read_text().replace(" d_clk $end", " d_other $end"))
+    with pytest.raises(MeasurementError):
+        edges.measure_vcd(vcd, VDD)

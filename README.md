@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-RESULTS_TABLE
+The table below is filled from the sign-off run named under it.
 
 ## Running
 
