@@ -26,7 +26,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With a free-running window timer, an enable just before a boundary opened an accumulated window while IOUT was still settling near K times I1.
      - Serious
      - The window timer restarts when pd falls and the first window opens 2^11 clk cycles later.
-     - modes, with an enable 1 ms before a boundary, and the row ``enable_to_window``
+     - modes, with an enable 1 ms before a boundary, and the row ``enable_to_window`` (62.5 ms at tt)
    * - R4
      - A bench that counted ring edges between boundaries or between window_done pulses compared another interval than the logic's, 6.6% off at N = 30 and n = 2.
      - Serious
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With the ring on vdd, f changes 1.30 times from 1.62 to 1.98 V at fixed IOUT, 2.8 times in stress at n = 4.
      - Serious
      - The ring stages run from a 1.2 V rail that an OTA inside faite_ring holds at twice vref, with a level shift into the output stage. f changes by less than 0.01% from 1.62 to 1.98 V.
-     - ``benches/ring_supply.sp``
+     - ``benches/ring_supply.sp`` and the rows ``ring_supply_low_current`` and ``ring_supply_high_current``
    * - C3
      - The Arrhenius rows must hold on extracted transistors, but the plan's decks simulate schematics only.
      - Serious
@@ -81,4 +81,4 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 50 nA Schmitt stage slews 1 V/us into the clock buffer, and supply noise at the threshold can count one edge twice.
      - Serious
      - A full-strength Schmitt buffer follows the current-limited stage inside faite_ring.
-     - ``benches/ring.sp``, which prints fout's edge time
+     - ``benches/ring.sp`` and the row ``fout_edge`` at every corner

@@ -36,7 +36,26 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-The table below is filled from the sign-off run named under it.
+Every figure below comes from the sign-off run of 2026-12-22 that started at 00:26 UTC, `signoff run signoff/faite.toml` in a fresh clone of commit 58572d1 through `.ci/run`, on the schematics of all seven cells with estimated wire loads. No cell is drawn yet, so no figure is from an extracted layout, and the specification's rows that ask for extracted transistors are open in signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| e0_trimmed, eV | at most 0.01 | 0.00049 (tap 49) | 0.00032 (tap 48) | 0.00241 (tap 49) |
+| e0_trimmed_mismatch, eV, 5 samples at tt | at most 0.01 | 0.00014, 0.00092, 0.00240; two samples stopped on a double fout edge (open) | | |
+| arrhenius_linearity | at most 0.05 | 0.0114 | 0.0092 | 0.0150 |
+| power_active, uW, tap 0 | at most 15 | 9.83 | | |
+| power_down, nA | at most 50 | 1.53 | | |
+| startup, ms, tap 49 | at most 50 | 0.078 | 0.295 | 0.048 |
+| servo_phase_margin, degrees | at least 55 | 68.5 | 70.2 | 65.2 |
+| ladder_loop_phase_margin, degrees | at least 55 | 73.9 | 74.9 | 73.6 |
+| function, %, n = 2 | at most 1 | 0 (24 to 25 edges a window) | 0 (20) | 0 (69 to 71) |
+| function_modes, % | at most 1 | 0 (5 windows over n = 1, 4 and 2, across a power-down and a clear) | | |
+| enable_to_window, ms (the project's own) | at least 50 | 62.5 | | |
+| translinear_law, % (the project's own) | at most 3 | 0.78 | 1.41 | 0.66 |
+
+The ring at the trimmed 0.2 eV tap ran at 147 Hz at -20 C, 502 Hz at 20 C and 2.78 kHz at 100 C at tt (arrhenius, tt). The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. The ring benches (fout's edge at every corner, and f against the supply at tt) gained rows after that run. In `signoff sim` runs at tt on the same day, fout's edge was 0.38 ns and f moved by less than 0.01% from 1.62 to 1.98 V.
+
+That run took 1,753 s (29 minutes) of wall time and 125 CPU-minutes on 8 cores, so a 2-core machine needs about an hour. The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
 
 ## Running
 
