@@ -186,7 +186,7 @@ module tb_faite_logic;
 
   always @(posedge window_done) done_edges.push_back(edge_index);
 
-  // Stimulus helpers
+  // Stimulus tasks
   task automatic wait_edges(input int edges);
     repeat (edges) @(posedge clk);
     #250;

@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-22 that started at 00:26 UTC, `signoff run signoff/faite.toml` in a fresh clone of commit 58572d1 through `.ci/run`, on the schematics of all seven cells with estimated wire loads. No cell is drawn yet, so no figure is from an extracted layout, and the specification's rows that ask for extracted transistors are open in signoff/pending.
+Every figure below comes from the sign-off run of 2026-12-23 that started at 00:59 UTC, `signoff run signoff/faite.toml` in a fresh clone of commit b2866ac through `.ci/run`, which ended SIGNOFF OPEN, on the schematics of all seven cells with estimated wire loads. No cell is drawn yet, so no figure is from an extracted layout, and the specification's rows that ask for extracted transistors are open in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -53,9 +53,9 @@ Every figure below comes from the sign-off run of 2026-12-22 that started at 00:
 | enable_to_window, ms (the project's own) | at least 50 | 62.5 | | |
 | translinear_law, % (the project's own) | at most 3 | 0.78 | 1.41 | 0.66 |
 
-The ring at the trimmed 0.2 eV tap ran at 147 Hz at -20 C, 502 Hz at 20 C and 2.78 kHz at 100 C at tt (arrhenius, tt). The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. The ring benches (fout's edge at every corner, and f against the supply at tt) gained rows after that run. In `signoff sim` runs at tt on the same day, fout's edge was 0.38 ns and f moved by less than 0.01% from 1.62 to 1.98 V.
+The ring at the trimmed 0.2 eV tap ran at 147 Hz at -20 C, 502 Hz at 20 C and 2.78 kHz at 100 C at tt (arrhenius, tt). The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. In the same run fout's 10-90% edge was 0.387 ns at tt, 0.532 ns at ss_cold and 0.316 ns at ff_hot (row fout_edge, at most 5 ns), and the ring's frequency at 1.98 V over that at 1.62 V was 0.999991 at 3.5 nA and 0.999953 at 167 nA.
 
-That run took 1,753 s (29 minutes) of wall time and 125 CPU-minutes on 8 cores, so a 2-core machine needs about an hour. The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
+That run took 1,745 s (29 minutes) of wall time and 132 CPU-minutes on 8 cores, so a 2-core machine needs about 70 minutes. The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
 
 ## Running
 
