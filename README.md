@@ -55,7 +55,7 @@ Every figure below comes from the sign-off run of 2026-12-23 that started at 00:
 
 The ring at the trimmed 0.2 eV tap ran at 147 Hz at -20 C, 502 Hz at 20 C and 2.78 kHz at 100 C at tt (arrhenius, tt). The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. In the same run fout's 10-90% edge was 0.387 ns at tt, 0.532 ns at ss_cold and 0.316 ns at ff_hot (row fout_edge, at most 5 ns), and the ring's frequency at 1.98 V over that at 1.62 V was 0.999991 at 3.5 nA and 0.999953 at 167 nA.
 
-That run took 1,745 s (29 minutes) of wall time and 132 CPU-minutes on 8 cores, so a 2-core machine needs about 70 minutes. The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
+That run took 1,745 s (29 minutes) of wall time and 132 CPU-minutes on 8 cores, so a 2-core machine should need about 70 minutes (132 CPU-minutes over two cores, not run). The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
 
 ## Running
 

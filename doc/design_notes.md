@@ -38,9 +38,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The OTA drew 4 uA in power-down.** Its input pair drove the clamp on the pass gate. In power-down the pass device is held off and the rail is tied to vdd by a switch of its own.
 
-**The Schmitt stage kicked its own input back.** At -20 C the stage's edge coupled through its gate capacitance into the weakly driven input sa and gave a second fout edge. An 8 fF capacitor from fout to sa kicked it onward instead and was clean at a maximum step of a thousandth of a ring period. At coarser steps ngspice crossed that stiff loop twice, and a whole-circuit run at a 2 us step showed 100 glitches of tens of ns on fout, which the logic read as unknown and turned acc unknown. A grounded 20 fF on sa in its place still let one falling edge at -20 C fail and return high. A grounded 100 fF ran clean at -20 C at a step of a thousandth of a period and at 0 C and 100 C at a two-hundredth. At -20 C and a step of a two-hundred-and-twenty-sixth it still showed one 1.3 us double edge during start-up, so arrhenius keeps its maximum step at a thousandth of the expected period and the whole-circuit benches at 1 us.
+**The Schmitt stage kicked its own input back.** At -20 C the stage's edge coupled through its gate capacitance into the weakly driven input sa and gave a second fout edge. An 8 fF capacitor from fout to sa kicks it onward instead, and that is the design that stands. It runs clean only at a maximum step of about a thousandth of a ring period: at coarser steps ngspice crosses the stiff loop twice, and a whole-circuit run at a 2 us step showed 100 glitches of tens of ns on fout, which the logic read as unknown. A grounded capacitor on sa in place of the kick was tried and dropped: 20 fF still let one falling edge at -20 C fail and return high, and 100 fF gave double edges in a whole-circuit run at ss_cold and 0 C at a thousandth of a period. arrhenius and the whole-circuit benches therefore keep their maximum step at a thousandth of the expected ring period.
 
-**The output stage still fires twice in some mismatch samples.** In the sign-off run of 2026-12-22, two of the five fixed-seed mismatch samples of arrhenius at tt stopped on a second fout edge: sample 1 at 0 C with a 1.1 us pulse, and sample 2 at -20 C with 0.3 us pulses in mid-period. The step was a thousandth of a period in both, so the double edge comes from the circuit and not from the solver. The current-limited stage and the Schmitt stage need a wider hysteresis margin against mismatch. The row stays open with the three samples that ran.
+**The output stage still fires twice in some mismatch samples.** In the sign-off runs of 2026-12-23, two of the five fixed-seed mismatch samples of arrhenius at tt stopped on a second fout edge: sample 1 at 0 C with a 1.1 us pulse, and sample 2 at -20 C with 0.3 us pulses in mid-period. The step was a thousandth of a period in both, so the double edge comes from the circuit and not from the solver. The current-limited stage and the Schmitt stage need a wider hysteresis margin against mismatch. The row stays open with the three samples that ran.
 
 ## Whole-circuit benches
 
