@@ -2,13 +2,23 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl test pytest signoff system logic clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: rtl
+.PHONY: all rtl layout snapshots test pytest signoff system logic crossings clean
+
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl all
+
+layout:
+	$(MAKE) -C layout all
+
+# PNGs of the drawn cells for the documentation, committed with their generator
+snapshots: layout
+	$(KLAYOUT_PYTHON) layout/snapshot.py
 
 # unit tests of the measurement code, then the whole sign-off
 test: all pytest signoff
@@ -16,12 +26,21 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each run whole; a failing one fails the target after the rest have run
 signoff:
-	$(SIGNOFF) run signoff/faite.toml
+	@status=0; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # whole circuit at typical
 system: all
 	$(SIGNOFF) sim signoff/faite.toml system --corner tt
+
+# block benches at the crossings of the ranges, outside CI; the run's failures go into doc/crossings.md
+crossings: all
+	-$(SIGNOFF) run crossings/faite_crossings.toml 2>&1 | tee build/crossings.log
+	$(PYTHON) crossings/report.py build/signoff/faite_crossings build/crossings.log
 
 # logic testbench in Icarus
 logic:

@@ -38,10 +38,4 @@ XRS8 rs8 rs9 vss sky130_fd_pr__res_high_po w=0.69 l=84 $ 40 kOhm
 XRS9 rs9 vss vss sky130_fd_pr__res_high_po w=0.69 l=84 $ 40 kOhm
 * The clamp only conducts at enable, when MB briefly carries K times I1.
 XMK src src vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off below 0.4 V at 0.9 uA
-
-* wire estimates
-Cwire_vga vga vss 5f
-Cwire_vtap vtap vss 10f
-Cwire_id2 id2 vss 5f
-Cwire_src src vss 10f
 .ends faite_pair

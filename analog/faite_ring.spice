@@ -77,7 +77,8 @@ XOTL1 og od vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XOTL2 od od vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XOTL1
 XTAIL1 ts ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, IOUT/4
 XTAIL0 ts ib_ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few nA floor
-XBLEED rail ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA minimum load
+XBLEED pr ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA minimum load
+XPR pr pr rail rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the bleed's diode, biases the Schmitt's 25 nA
 XDIVT mid mid rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, body at source in its own well
 XDIVB divb divb mid mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XDIVT
 XDIVS divb pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
@@ -88,33 +89,39 @@ XCR rail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the second pole a
 XOFFP og pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 XOFFR rail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the rail caps at vdd
 
-* current-limited input stage on n5
-* The input device sinks against a 50 nA source, with another 50 nA added while sa is high. The switch
-* sits at the source side, so it dumps no charge into the high-impedance sa.
-XNB1 pb ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA
-XPB0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XOFFPB pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-XPB1 sa pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two units, 50 nA
-XPHY sh sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-XPB2 sa pb sh vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two units, 50 nA of hysteresis
-XIN sa n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near VGS, the level shift from the rail
-XOFFA sa pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, fout low in power-down
+* Schmitt trigger on the rail, input on n5
+* It reads a 420 fF ring node directly, so its own edge cannot push the input back across a threshold.
+* Its supply, feedback devices included, is limited to 25 nA, because a free Schmitt drew up to 1 uA
+* while n5 crossed and moved the rail by 0.13 V at 3 nA. A limit that followed IOUT left its output
+* too slow at 0.12 nA, and the level shifter then chattered on the slow edge.
+XSH sh pr rail rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA
+XSN1 smn n5 sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair
+XSN2 sch n5 smn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSN1
+XSNF sh sch smn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, raises the rising threshold
+XSP1 smp n5 sh rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than XSN1 to offset the weaker pfet
+XSP2 sch n5 smp rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSP1
+XSPF sf sch smp rail sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, lowers the falling threshold
+XSF sf ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA
 
-* full-strength Schmitt and output inverter
-XSP1 sx sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, small crowbar on a slow sa
-XSP2 sb sa sx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSP1
-XSPF sx sb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, sets the low threshold
-XSN2 sb sa sy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSP1
-XSN1 sy sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSP1
-XSNF sy sb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, sets the high threshold
-* The weakly driven sa would be kicked back across the threshold by the Schmitt's own edge, so fout
-* kicks it onward instead.
-XKICK fout sa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, about half of the charge on sa
-XOP fout sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ sub-ns edges into clkbuf and 20 fF
-XON fout sb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ as XOP
+* complement on the rail, limited to 25 nA
+XCH ch pr rail rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XCP schb sch ch rail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small gate on sch
+XCN schb sch cf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XCP
+XCF cf ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 
-Cwire_iout iout vss 5f
-Cwire_ng ng vss 3f
-Cwire_rail rail vss 5f
-Cwire_sa sa vss 1f
+* Hold sch high and schb low in power-down, when the starving mirrors are off, so fout is low.
+XOFFS sch pdb rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little leakage at 100 C
+XOFFC schb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XOFFS
+
+* level shift to vdd
+XLN1 lsa sch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the pfet at 1.2 V gate drive
+XLN2 lsb schb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XLN1
+XLP1 lsa lsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-coupled load
+XLP2 lsb lsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XLP1
+
+* output buffer
+XBP fb lsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sharpens the level shifter's edge
+XBN fb lsa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XBP
+XOP fout fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ sub-ns edges into clkbuf and 20 fF
+XON fout fb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ as XOP
 .ends

@@ -22,19 +22,10 @@ XM4C iout g34 d4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * source nodes
 XMSA sa sa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts sa about 0.25 V, enough for XMF below sb
 XMF sb ib_tl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its gate sits above sb and M2 stays saturated
-XCC ib_tl1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ dominant pole of the sb loop
+XCC ib_tl1 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF, dominant pole of the sb loop, crossover under 0.5 MHz at tap 0
 
 * power-down clamps
 XMCP id2 pdb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, high threshold: its leakage at 100 C sits on a nA node
 XMCG g34 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage
 XMCD ib_tl1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage
-
-* wire estimates
-Cwire_id2 id2 vss 2f
-Cwire_g34 g34 vss 2f
-Cwire_sa sa vss 2f
-Cwire_sb sb vss 2f
-Cwire_ib_tl1 ib_tl1 vss 2f
-Cwire_ib_tlr ib_tlr vss 2f
-Cwire_iout iout vss 2f
 .ends faite_translinear

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from faite import arrhenius  # noqa: E402
+from faite.edges import rising_crossings  # noqa: E402
 
 TARGET_EV = 0.2
 START_CODE = 49
@@ -24,6 +25,10 @@ PERIODS = 3
 F_27C_HZ = 630.0
 # IOUT settles within 2% in under 3 ms at ss_cold and -20 C (startup bench), about half a period
 SETTLE_PERIODS = 3
+
+# The ring runs clean at a hundredth of a period, but each edge then moves by up to a step, and three
+# periods would scatter by 0.6%, beyond the settling check. A three-hundredth keeps it near 0.2%.
+STEPS_PER_PERIOD = 300
 
 DECK = """* arrhenius run at {temp} C, tap {code}
 .include {header}
@@ -44,8 +49,7 @@ rpd pd_s pd 1k
 
 xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 
-* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
-* and show false double edges on fout.
+* Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
 * clock-buffer input and wire on fout
@@ -90,25 +94,40 @@ def run_length(temp_c):
 
 
 def simulate(setup, temp_c, code):
+    """Ring frequency at one temperature and tap, running longer when the ring is slower than expected.
+
+    A mismatch sample can run the untrimmed ring at half the nominal frequency or less, so a run that
+    ends with too few edges is repeated, at most twice, for the length that its own edges ask for.
+    """
     folder = setup["folder"] / f"t{temp_c:+.0f}_c{code}"
     folder.mkdir(parents=True, exist_ok=True)
     stop, f = run_length(temp_c)
     taps = "\n".join(
         f"vtap{bit} tap{bit}_s 0 {setup['vdd'] if code >> bit & 1 else 0}\nrtap{bit} tap{bit}_s tap{bit} 1k"
         for bit in range(6))
-    deck = DECK.format(temp=temp_c, code=code, header=setup["header"], netlist=setup["netlist"],
-                       root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"],
-                       enable=ENABLE_S, taps=taps, step=f"{1 / f / 2000:.3e}", stop=f"{stop:.4e}",
-                       maxstep=f"{1 / f / 1000:.3e}", out="fout.txt")
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {temp_c} C, tap {code}; see {folder}/run.log")
-    data = np.loadtxt(folder / "fout.txt")
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise RuntimeError(f"no fout waveform at {temp_c} C, tap {code}")
-    return arrhenius.frequency(data[:, 0], data[:, 1], setup["vdd"] / 2, periods=PERIODS)
+    for attempt in range(3):
+        deck = DECK.format(temp=temp_c, code=code, header=setup["header"], netlist=setup["netlist"],
+                           root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"],
+                           enable=ENABLE_S, taps=taps, step=f"{1 / f / 1200:.3e}", stop=f"{stop:.4e}",
+                           maxstep=f"{1 / f / STEPS_PER_PERIOD:.3e}", out="fout.txt")
+        (folder / "run.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RuntimeError(f"ngspice failed at {temp_c} C, tap {code}; see {folder}/run.log")
+        data = np.loadtxt(folder / "fout.txt")
+        if data.ndim != 2 or data.shape[1] < 2:
+            raise RuntimeError(f"no fout waveform at {temp_c} C, tap {code}")
+        edges = rising_crossings(data[:, 0], data[:, 1], setup["vdd"] / 2)
+        if edges.size >= 2 * PERIODS + 1 or attempt == 2:
+            return arrhenius.frequency(data[:, 0], data[:, 1], setup["vdd"] / 2, periods=PERIODS)
+
+        # Run again, long enough for the ring that this run saw
+        slower = (edges[-1] - edges[-2]) * f if edges.size >= 2 else 3.0
+        f = f / max(slower, 1.5)
+        stop = ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f
+        print(f"{temp_c:+.0f} C, tap {code}: {edges.size} edges, running again for {stop * 1e3:.1f} ms",
+              flush=True)
 
 
 def sweep(setup, pool, temps, code):

@@ -29,8 +29,7 @@ cwire fout 0 20f
 
 .csparam supply={vdd}
 
-* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
-* and show false double edges on fout.
+* Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
 .control

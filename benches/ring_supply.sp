@@ -1,6 +1,5 @@
 faite_ring frequency against supply
 .include analog/faite_ring.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param inom=3.5n
 
@@ -28,8 +27,7 @@ Xring vdd 0 pd pdb vref iout ib_ring fout faite_ring
 Xload fout 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
 Cwire fout 0 20f
 
-* Gear integration, because trapezoidal steps ring on the Schmitt's kick capacitor. It is an option
-* card so that every reset keeps it.
+* Gear integration, as an option card so that every reset keeps it
 .option method=gear
 
 .control
@@ -42,8 +40,8 @@ let supplies = vector(2)
 let supplies[0] = 1.62
 let supplies[1] = 1.98
 
-* two supplies at each IOUT, 27 C
-* The step is a thousandth of the nominal period, as in the ring bench.
+* two supplies at each IOUT, at the corner's temperature
+* The step is a hundredth of the nominal period, as in the ring bench.
 let ic = 0
 foreach iname 3p5 167
   let ival = currents[ic]*1e-9
@@ -55,10 +53,9 @@ foreach iname 3p5 167
     alterparam inom = $&ival
     alterparam vdd = $&vval
     reset
-    option temp=27
     let period = 1/(180e9*ival)
-    let tstop = 11*period
-    let tmax = period/1000
+    let tstop = 12*period
+    let tmax = period/100
     tran $&tmax $&tstop 0 $&tmax
     meas tran vsup max v(vdd)
     let vmid = 0.5*vsup

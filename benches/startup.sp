@@ -27,8 +27,7 @@ xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 cwire fout 0 20f
 
-* Gear integration, because trapezoidal steps ring on the Schmitt stage's kick capacitor
-* and show false double edges on fout.
+* Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
 .control

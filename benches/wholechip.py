@@ -17,9 +17,9 @@ HOLDOFF_CYCLES = 2048
 CODE_0P2 = 49
 F_27C_HZ = 600.0
 LN_F_PER_CODE_27C = 0.0996
-# The Schmitt stage's kick loop needs a step of a thousandth of a ring period, and the fast
-# corner's ring runs up to 25% above the aim.
-STEPS_PER_PERIOD = 1250
+# a hundredth of a ring period, with a quarter in hand for the fast corner
+STEPS_PER_PERIOD = 125
+NODE_FILE = "ring_node.txt"
 
 CELLS = ["faite_bias", "faite_ladder_ref", "faite_ladder", "faite_servo", "faite_pair", "faite_translinear",
          "faite_ring"]
@@ -43,6 +43,9 @@ xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 cwire fout 0 20f
+
+* Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
+.option method=gear
 
 * Bridge the pins into the logic
 Ainputs [rst_n fout pd nsel1 nsel0 wsel2 wsel1 wsel0 clear]
@@ -72,8 +75,11 @@ Alogic [d_clk d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clea
 
 .control
 set num_threads=1
-save fout pd
+set wr_singlescale
+set wr_vecnames
+save fout pd xdut.xring.n3 xdut.xring.rail
 tran {step} {stop} 0 {maxstep}
+wrdata {node} v(xdut.xring.n3) v(xdut.xring.rail)
 
 * Leave the record for the accumulator check
 eprvcd d_clk d_fout d_done d_acc0 d_acc1 d_acc2 d_acc3 d_acc4 d_acc5 d_acc6 d_acc7 d_acc8 d_acc9 d_acc10 d_acc11 d_acc12 d_acc13 d_acc14 d_acc15 d_acc16 d_acc17 d_acc18 d_acc19 d_acc20 d_acc21 d_acc22 d_acc23 d_acc24 d_acc25 d_acc26 d_acc27 d_acc28 d_acc29 d_acc30 d_acc31 d_acc32 d_acc33 d_acc34 d_acc35 d_acc36 d_acc37 d_acc38 d_acc39 d_acc40 d_acc41 d_acc42 d_acc43 d_acc44 d_acc45 d_acc46 d_acc47 d_acc48 d_acc49 d_acc50 d_acc51 d_acc52 d_acc53 d_acc54 d_acc55 d_acc56 d_acc57 d_acc58 d_acc59 d_acc60 d_acc61 d_acc62 d_acc63 d_nsel0 d_nsel1 d_wsel0 d_wsel1 d_wsel2 d_clear > {vcd}
@@ -114,7 +120,7 @@ def simulate(setup, name, pins, stop, target_hz):
     maxstep = 1 / (target_hz * STEPS_PER_PERIOD)
     text = DECK.format(temp=setup["temp"], header=setup["header"], netlist=setup["netlist"], root=ROOT,
                        pins=pins, step=f"{maxstep / 4:.3e}", stop=f"{stop:.5e}", maxstep=f"{maxstep:.3e}",
-                       vcd=edges.VCD_FILE)
+                       vcd=edges.VCD_FILE, node=NODE_FILE)
     (folder / f"{name}.sp").write_text(text)
     print(f"{name}: {stop * 1e3:.1f} ms at a step of {maxstep * 1e6:.2f} us", flush=True)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -122,7 +128,7 @@ def simulate(setup, name, pins, stop, target_hz):
     if result.returncode != 0:
         sys.exit(f"{name}: ngspice failed; see {folder}/{name}.log")
     try:
-        measured = edges.measure_vcd(folder / edges.VCD_FILE, setup["vdd"])
+        measured = edges.measure_vcd(folder / edges.VCD_FILE, setup["vdd"], node_path=folder / NODE_FILE)
         traces = edges.read_vcd(folder / edges.VCD_FILE)
     except edges.MeasurementError as error:
         sys.exit(f"{name}: {error}")

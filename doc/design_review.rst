@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4.
+The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4. A review of the first whole-circuit landing added D1 to D5, and the revised plan that answers them (Revised plan: ring output, servo loop and loop evidence) was read once more by a reviewer who had only the specification and that plan, which added P1 to P9.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,73 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Serious
      - A full-strength Schmitt buffer follows the current-limited stage inside faite_ring.
      - ``benches/ring.sp`` and the row ``fout_edge`` at every corner
+   * - D1
+     - fout fired twice: in the startup deck at ss_cold it fell, rose and fell again within 16 us near 31.1 ms and 99.2 ms, and 2 of 5 mismatch samples of arrhenius stopped on such edges. The function rows could not see it, because their reference count came from the same fout edges.
+     - Serious
+     - The weak current-limited input stage and its kick capacitor are gone. A six-transistor Schmitt trigger on the 1.2 V rail, its supply limited to 25 nA, reads ring node n5 directly, and a level shifter and buffer take its edge to vdd. The function rows count ring node n3 and place each crossing at the fout edge that it causes, so an extra fout edge is an accumulator error.
+     - rows ``ring_single_edge`` (every corner, -20, 27 and 100 C, tap 63 to tap 0 currents) and ``ring_single_edge_mismatch`` (10 samples); ``function``; ``tests/test_ring_edges.py`` and ``tests/test_edges.py``
+   * - D2
+     - The servo's margin was taken with the loop cut at its inverting input, which left a second path through the ladder, MB, the shared source raise and MA back to the non-inverting input. The printed 28.9 to 39.9 dB was 1/G of that path, not a loop gain.
+     - Serious
+     - The loop is broken at the servo's output between the output stage and the gate line, where every path passes, by Middlebrook's double injection, at tap 49 and tap 0. The positive path stays, because G stays below 1 by construction, and its gain and DC loop gain are printed beside the margin.
+     - row ``servo_phase_margin``; ``tests/test_loops.py``
+   * - D3
+     - The ring's rail regulator and the translinear sb follower are feedback amplifiers with no stability figure.
+     - Serious
+     - The bench loops breaks each in a copy of the netlist that signoff simulates: the rail between the pass device with its Miller capacitor and the load, the follower at its gate. The first run showed the follower at 46 degrees at tap 0, so its capacitor grew from 8 x 8 um to 24 x 24 um.
+     - rows ``rail_loop_phase_margin`` and ``follower_loop_phase_margin``; ``tests/test_netlist.py``
+   * - D4
+     - ring.sp and ring_supply.sp named the standard-cell SPICE by a machine path.
+     - Minor
+     - The configuration gives it through ``[spice] include`` with $PDK_ROOT.
+     - every run of ring and ring_supply
+   * - D5
+     - ring_supply ran at 27 C only, so the rail's hold on f against the supply was not shown at -20 and 100 C.
+     - Minor
+     - The corner sets the temperature, and the rows run at every corner.
+     - rows ``ring_supply_low_current`` and ``ring_supply_high_current``
+   * - P1
+     - The level shifter's nfets see only the 1.2 V rail against the full vdd on its pfets, so at ss, -20 C and 1.98 V equal devices did not flip.
+     - Serious
+     - The pull-down nfets have eight times the W/L of the pfets.
+     - the crossing runs at ss, -20 C and 1.98 V
+   * - P2
+     - A count of fout edges minus node crossings over a fixed interval reads 1 with no fault when the run stops between a node crossing and its fout edge, and a double and a missing edge cancel.
+     - Serious
+     - Edges are paired: between two rising node crossings exactly one fout edge must fall, and the figure adds abs(edges - 1) over every interval.
+     - ``tests/test_ring_edges.py``, with a double, a missing and a cancelling pair
+   * - P3
+     - At the ring's DC balance point every stage draws its starving current, five times the mean, and the linearised ring is itself unstable, so a loop gain there is no stability test.
+     - Serious
+     - The loops bench holds ring node n1 low and high, which brackets the rail's load, and the ring is still.
+     - row ``rail_loop_phase_margin``
+   * - P4
+     - A cut at the servo's inverting input alone would change the printed DC gain by 0.35 dB at the 0.2 eV tap, and a gain read at 1 Hz can sit below the dominant pole.
+     - Serious at tap 0, else minor
+     - DC gain is read at 1 mHz with its phase, at tap 49 and tap 0, and the positive path G is printed beside it. At tap 0 the DC gain falls by 20 log10(1 - G), which a cut at the inverting input would not show.
+     - servo_loop's printed figures
+   * - P5
+     - The Schmitt trigger's through current is not tens of nA: up to about 1 uA at ff, 100 C while n5 crosses.
+     - Minor, found serious in simulation
+     - At 3 nA those pulses moved the rail by 0.13 V and IOUT by 5%. The Schmitt and its complement inverter are limited to 25 nA each.
+     - startup, power_active, rail_loop_phase_margin
+   * - P6
+     - The Schmitt's input gates add tens of fF to n5, not 3 fF, and its edge kicks n5 by about 10 mV.
+     - Minor
+     - Corrected. The hysteresis is about 0.3 V.
+     - ring_single_edge
+   * - P7
+     - On a 1.2 V rail the rising threshold cannot reach two thirds of the rail.
+     - Minor
+     - The thresholds are stated as simulated, 0.60 to 0.68 V rising and 0.30 to 0.33 V falling.
+     - ring_single_edge
+   * - P8
+     - The reference rule for the function rows holds only if fout rises on a rising node edge, and fails silently if no fout edge follows any crossing.
+     - Minor
+     - fout rises on n5 rising, and a record with no claimed edge is an error.
+     - ``tests/test_ring_edges.py``
+   * - P9
+     - A hundredth of a period cuts the step count about eightfold, not tenfold, because short steps stay around fast edges.
+     - Minor
+     - The CPU estimate uses the measured counts.
+     - CI's recorded wall and CPU time

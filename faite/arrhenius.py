@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from faite.edges import rising_crossings
+
 BOLTZMANN_EV = 8.617333262e-5
 KELVIN = 273.15
 
@@ -18,31 +20,9 @@ def reciprocal_kt(temps_c):
     return 1.0 / (BOLTZMANN_EV * (np.asarray(temps_c, dtype=float) + KELVIN))
 
 
-def rising_edges(time, volts, threshold):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise ValueError("time and voltage must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise ValueError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time runs backwards")
-
-    # keep the last of repeated time points, which ngspice writes at breakpoints
-    keep = np.append(np.diff(time) > 0, True)
-    time, volts = time[keep], volts[keep]
-
-    # interpolate each upward threshold crossing
-    below = volts[:-1] < threshold
-    above = volts[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def frequency(time, volts, threshold, periods=3, tolerance=5e-3):
     """Frequency over the last `periods` periods, checked against the periods before them."""
-    edges = rising_edges(time, volts, threshold)
+    edges = rising_crossings(time, volts, threshold)
     if edges.size < 2 * periods + 1:
         raise NotSettled(f"{edges.size} rising edges, {2 * periods + 1} needed")
     last = (edges[-1] - edges[-1 - periods]) / periods

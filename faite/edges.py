@@ -43,7 +43,7 @@ WAVE_FILE = "logic_wave.txt"
 VCD_FILE = "logic.vcd"
 
 
-class MeasurementError(Exception):
+class MeasurementError(ValueError):
     """The record can't give a trustworthy figure."""
 
 
@@ -90,9 +90,68 @@ def rising_crossings(time, voltage, level):
         raise MeasurementError("a waveform holds a value that is not a finite number")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards in a waveform")
+
+    # Keep the last of repeated time points, which ngspice writes at breakpoints
+    keep = np.append(np.diff(time) > 0, True)
+    time, voltage = time[keep], voltage[keep]
+
     start = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
     step = voltage[start + 1] - voltage[start]
     return time[start] + (level - voltage[start]) / step * (time[start + 1] - time[start])
+
+
+def edge_difference(node_edges, fout_edges, skip=2, least=3):
+    """Extra and missing fout edges against the rising crossings of a ring node.
+
+    Between two rising crossings of the node exactly one rising fout edge must
+    fall. The first `skip` crossings are left out while the ring starts. The
+    result is the sum of |edges - 1| over the intervals that remain.
+    """
+    node_edges = np.asarray(node_edges, dtype=float)
+    fout_edges = np.asarray(fout_edges, dtype=float)
+    intervals = node_edges.size - skip - 1
+    if intervals < least:
+        raise MeasurementError(f"{max(intervals, 0)} whole ring periods after start-up, {least} needed")
+    bounds = node_edges[skip:]
+    counts = np.diff(np.searchsorted(fout_edges, bounds, side="left"))
+    return int(np.sum(np.abs(counts - 1)))
+
+
+def ring_record_difference(path, vdd):
+    """edge_difference() on a wrdata record of fout, ring node n3 and the ring's rail.
+
+    fout is read at vdd/2 and n3 at half the rail's median. Returns the
+    difference and the number of ring periods that it covers.
+    """
+    columns = read_wave(path)
+    rail = float(np.median(wave_column(columns, "rail")))
+    node_edges = rising_crossings(columns["time"], wave_column(columns, "n3"), 0.5 * rail)
+    fout_edges = rising_crossings(columns["time"], wave_column(columns, "fout"), 0.5 * vdd)
+    return edge_difference(node_edges, fout_edges), max(node_edges.size - 3, 0)
+
+
+def claimed_edges(node_edges, fout_edges):
+    """Ring-node crossings, each moved to the fout rising edge that it causes.
+
+    A crossing claims the first fout edge within half a ring period after it. A
+    crossing with no such edge is moved by the median delay of the others. A fout
+    edge that no crossing claims is left out, so a double edge on fout makes the
+    logic's count differ from this one.
+    """
+    node_edges = np.asarray(node_edges, dtype=float)
+    fout_edges = np.asarray(fout_edges, dtype=float)
+    if node_edges.size < 3:
+        raise MeasurementError(f"{node_edges.size} ring-node edges, too few to give a period")
+    half = 0.5 * float(np.median(np.diff(node_edges)))
+    index = np.searchsorted(fout_edges, node_edges, side="left")
+    found = index < fout_edges.size
+    found[found] = fout_edges[index[found]] - node_edges[found] < half
+    if not np.any(found):
+        raise MeasurementError("no fout edge follows the ring node within half a period")
+    moved = node_edges.copy()
+    moved[found] = fout_edges[index[found]]
+    moved[~found] += float(np.median(moved[found] - node_edges[found]))
+    return moved
 
 
 def edges_between(edges, first, last):
@@ -126,17 +185,18 @@ def done_edge_index(clk_edges, done_time):
 
 
 def measure(time, clk, fout, window_done, vdd, acc, n_select, window_select, clear=None,
-            latency=LATENCY_CYCLES):
+            latency=LATENCY_CYCLES, reference=None):
     """Check acc against the ring edges counted in each window.
 
     time, clk, fout and window_done are sampled waveforms in seconds and volts.
     acc, n_select, window_select and clear are Traces of the logic's buses.
-    The error is taken after every window_done against the windows summed
-    since the last clear, and the largest is returned.
+    The ring edges are fout's own, or the times given in reference (from
+    claimed_edges). The error is taken after every window_done against the
+    windows summed since the last clear, and the largest is returned.
     """
     level = vdd / 2
     clk_edges = rising_crossings(time, clk, level)
-    fout_edges = rising_crossings(time, fout, level)
+    fout_edges = rising_crossings(time, fout, level) if reference is None else np.sort(np.asarray(reference))
     done_times = rising_crossings(time, window_done, level)
     if clk_edges.size < 2:
         raise MeasurementError("clk has fewer than two rising edges")
@@ -329,11 +389,22 @@ def step_wave(trace, times, vdd):
     return np.array(values, dtype=float) * vdd
 
 
-def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES):
-    """measure() on an eprvcd dump alone, with clk, fout and window_done as the logic saw them.
+def node_reference(node_path, fout_edges):
+    """Reference ring edges from a wrdata record of ring node n3 and the ring's rail."""
+    columns = read_wave(node_path)
+    rail = float(np.median(wave_column(columns, "rail")))
+    node_edges = rising_crossings(columns["time"], wave_column(columns, "n3"), 0.5 * rail)
+    return claimed_edges(node_edges, fout_edges)
+
+
+def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES, node_path=None):
+    """measure() on an eprvcd dump, with clk, fout and window_done as the logic saw them.
 
     The VCD must hold d_clk, d_fout and d_done besides the buses that measure_files reads.
     Each change is sampled just before and at its time, so every edge crosses vdd/2 at its event.
+    With node_path, a wrdata record of ring node n3 and the rail, the ring edges
+    are counted from n3 (node_reference), so that an extra or missing fout edge
+    shows up as an accumulator error.
     """
     traces = read_vcd(vcd_path)
     signals = [named_trace(traces, stem) for stem in ("d_clk", "d_fout", "d_done")]
@@ -343,5 +414,8 @@ def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES):
     time = np.unique(np.concatenate([[start], changes - 1e-13, changes]))
     clk, fout, done = (step_wave(trace, time, vdd) for trace in signals)
     clear = next((trace for name, trace in traces.items() if re.fullmatch(r"(?:.*\.)?d_clear", name)), None)
+    reference = None
+    if node_path is not None:
+        reference = node_reference(node_path, rising_crossings(time, fout, vdd / 2))
     return measure(time, clk, fout, done, vdd, bus(traces, "d_acc", ACC_BITS), bus(traces, "d_nsel", 2),
-                   bus(traces, "d_wsel", 3), clear, latency)
+                   bus(traces, "d_wsel", 3), clear, latency, reference)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from faite import arrhenius
+from faite.edges import rising_crossings
 
 K = arrhenius.BOLTZMANN_EV
 TEMPS = np.array([-20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0])
@@ -96,10 +97,10 @@ def test_frequency_known_answer():
     assert arrhenius.frequency(time, volts, 0.9) == pytest.approx(1234.5, rel=1e-3)
 
 
-def test_rising_edges_not_falling():
+def test_rising_crossings_not_falling():
     # 20% duty: the rising edges sit on whole periods, the falling ones 0.2 later
     time, volts = square(1000.0, 0.2, 5.5e-3)
-    edges = arrhenius.rising_edges(time, volts, 0.9)
+    edges = rising_crossings(time, volts, 0.9)
     phase = (edges * 1000.0) % 1.0
     assert np.all((phase < 0.01) | (phase > 0.99))
 
@@ -129,7 +130,7 @@ def test_garbled_waveform_fails(case):
     else:
         time, volts = time[:0], volts[:0]
     with pytest.raises(ValueError):
-        arrhenius.rising_edges(time, volts, 0.9)
+        rising_crossings(time, volts, 0.9)
 
 
 @pytest.mark.parametrize("freqs", [[1.0, 2.0], [1.0, -2.0, 3.0], [1.0, float("nan"), 3.0]])

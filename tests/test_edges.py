@@ -301,3 +301,14 @@ def test_vcd_alone_needs_the_clock(tmp_path):
     vcd.write_text(vcd.read_text().replace(" d_clk $end", " d_other $end"))
     with pytest.raises(MeasurementError):
         edges.measure_vcd(vcd, VDD)
+
+
+@pytest.mark.parametrize("power", [1, 2])
+def test_reference_edges_show_a_double_fout_edge(power):
+    print(f"A fout edge that the ring node did not cause, at n = {power}")
+    record = Record(REGULAR, power, [(2, [-0.7e-6])])
+    ring_node = np.setdiff1d(record.fout_rises, [clk_time(FIRST_EDGE + 2 * CYCLES) - 0.7e-6])
+    assert ring_node.size == record.fout_rises.size - 1
+    assert record.measure().error_pct == 0.0
+    assert record.measure(reference=ring_node).error_pct > 1.0
+    assert record.measure(reference=record.fout_rises).error_pct == 0.0

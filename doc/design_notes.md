@@ -38,13 +38,25 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The OTA drew 4 uA in power-down.** Its input pair drove the clamp on the pass gate. In power-down the pass device is held off and the rail is tied to vdd by a switch of its own.
 
-**The Schmitt stage kicked its own input back.** At -20 C the stage's edge coupled through its gate capacitance into the weakly driven input sa and gave a second fout edge. An 8 fF capacitor from fout to sa kicks it onward instead, and that is the design that stands. It runs clean only at a maximum step of about a thousandth of a ring period: at coarser steps ngspice crosses the stiff loop twice, and a whole-circuit run at a 2 us step showed 100 glitches of tens of ns on fout, which the logic read as unknown. A grounded capacitor on sa in place of the kick was tried and dropped: 20 fF still let one falling edge at -20 C fail and return high, and 100 fF gave double edges in a whole-circuit run at ss_cold and 0 C at a thousandth of a period. arrhenius and the whole-circuit benches therefore keep their maximum step at a thousandth of the expected ring period.
+**The Schmitt stage kicked its own input back.** The first output path squared n5 up with a 50 nA current-limited stage feeding a Schmitt stage on vdd. At -20 C the Schmitt's edge coupled through its gate capacitance into the weakly driven node between them and gave a second fout edge. An 8 fF capacitor from fout back to that node kicked it onward instead, but the design ran clean only at a maximum step of about a thousandth of a ring period, and in the sign-off runs of 2026-12-23 two of five mismatch samples of arrhenius still stopped on a second fout edge. The whole path was replaced: a six-transistor Schmitt trigger on the rail reads n5 itself, whose 420 fF takes its kick of about 10 mV, and a level shifter and buffer take the edge to vdd.
 
-**The output stage still fires twice in some mismatch samples.** In the sign-off runs of 2026-12-23, two of the five fixed-seed mismatch samples of arrhenius at tt stopped on a second fout edge: sample 1 at 0 C with a 1.1 us pulse, and sample 2 at -20 C with 0.3 us pulses in mid-period. The step was a thousandth of a period in both, so the double edge comes from the circuit and not from the solver. The current-limited stage and the Schmitt stage need a wider hysteresis margin against mismatch. The row stays open with the three samples that ran.
+**Long Schmitt stacks could not fall back at high IOUT.** With the Schmitt's stacked devices at L = 8 um and short feedback devices, fout stuck high at 27 C from 357 nA and at -20 C from 167 nA (ring bench at tt). The feedback pfet held the middle node of the pfet stack low, so the stack could not lift the output within the few microseconds that n5 spends low. Stacks and feedback devices of L = 2 um give thresholds of 0.60 to 0.68 V rising and 0.30 to 0.33 V falling and switch at every current from 0.12 nA to 1 uA.
+
+**A Schmitt node jumped into its middle state at a coarse step.** At ff_hot, 100 C and 0.83 nA, two of ten mismatch samples showed a double fall of fout at a maximum step of a hundredth of a period, and none at a thousandth. The Schmitt output moved from 0 to 0.86 V in one 34 us step, into the unstable middle of its two states, and came back. Its charge is a few fC, below ngspice's default charge tolerance of 10 fC, so the step control did not watch it. `chgtol=1e-16` for every simulation cost 4% more points in that run and removed the double edge, and the step stays at a hundredth of a period.
+
+**The free Schmitt moved the rail.** With the Schmitt's supply unlimited, the startup bench at tt gave a settling time of 98 ms: IOUT's mean settled within 2 ms, but spikes of up to 5% came with every ring period, because the Schmitt drew up to about 1 uA while n5 crossed and the rail moved from 1.165 to 1.30 V. Starving the Schmitt at IOUT/2 like a ring stage removed the spikes, but at 0.12 nA its output edge took about 0.1 ms, the level shifter's two inputs overlapped for that long, and fout chattered on its falling edge (two extra edges at -20 C in the ring bench at tt). The Schmitt and its complement inverter are now limited to 25 nA each from the bleed's mirror, which keeps their edges under a microsecond and their pulses small, and the startup bench gives 0.078 ms at tt.
+
+**IOUT at 100 C never reaches 0.12 nA.** At ff_hot and 100 C the ring ran at 360 Hz with 0.12 nA forced, because leakage of about 2 nA runs it, and some fout edges were missed. IOUT at tap 63 and 100 C is several nA at every corner, so the ring bench sweeps 100 C from 0.83 nA.
+
+## Loops
+
+**A break at the pass device's gate saw a local positive loop.** Splitting the rail regulator at XPASS's gate, with the Miller capacitor on the OTA side, gave a loop gain at ff_hot and tap 0 whose phase rose to +277 degrees while its magnitude fell, the mark of right-half-plane poles. With the gate held, the OTA drives the rail through the Miller capacitor, and the rail drives the OTA through the divider, a loop that does not pass that break. A current step on the rail in the closed loop settled without ringing. The break is now at the rail, between the pass device with its Miller capacitor and the load, as the servo's is at its output, and the margin is 71 to 104 degrees.
+
+**The sb follower had 46 degrees at tap 0.** With ID2 near 0.7 uA the follower's crossing moved to 1.4 MHz, close to its second pole. Its capacitor grew from 8 x 8 um to 24 x 24 um (1.2 pF), which moves the crossing under 0.5 MHz and gives 67 degrees or more at every corner on the schematic.
 
 ## Whole-circuit benches
 
-**Whole-circuit runs took 15 to 40 minutes.** A pulse clock at 32.768 kHz puts four breakpoints a cycle on the analog solver, which was half of the 14,000 steps per 10 ms of a system run, and the kick loop needs a step of a thousandth of a ring period. The clock now comes from a digital oscillator that drives only the logic, the ring runs near 384 Hz on windows of 2048 cycles, and the edges are counted from the logic's own digital record of d_clk, d_fout and d_done.
+**Whole-circuit runs took 15 to 40 minutes.** A pulse clock at 32.768 kHz puts four breakpoints a cycle on the analog solver, which was half of the 14,000 steps per 10 ms of a system run, and the old output stage needed a step of a thousandth of a ring period. The clock now comes from a digital oscillator that drives only the logic, the ring runs near 384 Hz on windows of 2048 cycles, and the step is a hundredth of a ring period.
 
 ## Logic
 
