@@ -119,11 +119,12 @@ def simulate(setup, temp_c, code):
         if data.ndim != 2 or data.shape[1] < 2:
             raise RuntimeError(f"no fout waveform at {temp_c} C, tap {code}")
         edges = rising_crossings(data[:, 0], data[:, 1], setup["vdd"] / 2)
-        if edges.size >= 2 * PERIODS + 1 or attempt == 2:
+        # The first two edges come while IOUT settles, so two more than the measurement uses are asked for.
+        if edges.size >= 2 * PERIODS + 3 or attempt == 2:
             return arrhenius.frequency(data[:, 0], data[:, 1], setup["vdd"] / 2, periods=PERIODS)
 
         # Run again, long enough for the ring that this run saw
-        slower = (edges[-1] - edges[-2]) * f if edges.size >= 2 else 3.0
+        slower = (edges[-1] - edges[-2]) * f if edges.size >= 3 else 3.0
         f = f / max(slower, 1.5)
         stop = ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f
         print(f"{temp_c:+.0f} C, tap {code}: {edges.size} edges, running again for {stop * 1e3:.1f} ms",

@@ -59,26 +59,36 @@ That run took 1,745 s (29 minutes) of wall time and 132 CPU-minutes on 8 cores, 
 
 ## Running
 
-You need the tool `signoff`, the project's sign-off, which the machine image provides. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending). The project also uses ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 with numpy, scipy and pytest from PyPI, and the SKY130 PDK under `$PDK_ROOT`.
+You need the tool `signoff`, the project's sign-off, which the machine image provides. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending). The project also uses ngspice 45 with its d_cosim code model, Icarus Verilog, Magic and Netgen (which signoff runs for DRC, extraction and LVS, with KLayout), Python 3 with numpy, scipy and pytest from PyPI, and the SKY130 PDK under `$PDK_ROOT`.
 
-Build the logic and run the whole circuit at typical:
+Build the logic and the layouts, and run the whole circuit at typical:
 
     make system
 
-Run the tests (pytest of the measurement code, then `signoff run signoff/faite.toml` whole):
+Run the tests (pytest of the measurement code, then `signoff run` whole on every configuration in signoff/):
 
     make test
 
-`.ci/run` installs what the run needs, builds everything and runs `make test`.
+`.ci/run` installs what the run needs, builds everything and runs `make test`. Two more targets are run by hand and recorded in the documentation: `make crossings` runs each block's shortest bench at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md), and `make snapshots` draws the layout PNGs in doc/.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/faite.toml | models | every locked row, the project's own rows and two planted faults, with the pair, translinear loop and ring simulated extracted |
+| signoff/faite_pair.toml | analog | the drawn pair: DRC, LVS and E0 of the pair alone, and the planted layout fault |
+| signoff/faite_translinear.toml | analog | the drawn translinear loop: DRC, LVS and its product law |
+| signoff/faite_ring.toml | analog | the drawn ring: DRC, LVS and its frequency per nA |
+| crossings/faite_crossings.toml | models | the crossings, outside CI |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit per cell, and faite_analog.spice, the top level that wires them |
+| layout/ | one Magic Tcl script per drawn cell, the Makefile that runs them, and the snapshot script |
 | rtl/ | faite_logic.sv, its Icarus testbench and the build for d_cosim |
-| benches/ | ngspice decks and the command benches (arrhenius, system) |
-| faite/ | the measurement code: Arrhenius fit and trim, window edge counts |
-| tests/ | pytest of the measurement code and of the window table |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes) |
+| faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks |
+| tests/ | pytest of the measurement code and of the window table, their cases in tests/cases and the planted faults in tests/faults |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the crossings configuration and its report script |
+| doc/ | datasheet, design review, revised plan, design notes, crossings and layout snapshots |
