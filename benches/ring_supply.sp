@@ -41,7 +41,7 @@ let supplies[0] = 1.62
 let supplies[1] = 1.98
 
 * two supplies at each IOUT, at the corner's temperature
-* The step is a hundredth of the nominal period, as in the ring bench.
+* The step is a three-hundredth of the nominal period, so that the edges scatter by 0.3% of a period or less.
 let ic = 0
 foreach iname 3p5 167
   let ival = currents[ic]*1e-9
@@ -55,7 +55,7 @@ foreach iname 3p5 167
     reset
     let period = 1/(180e9*ival)
     let tstop = 12*period
-    let tmax = period/100
+    let tmax = period/300
     tran $&tmax $&tstop 0 $&tmax
     meas tran vsup max v(vdd)
     let vmid = 0.5*vsup
