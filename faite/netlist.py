@@ -76,3 +76,36 @@ def split_net(text, cell, net, new_net, devices):
                 tokens[position] = new_net
         lines[found[0]] = " ".join(tokens)
     return "\n".join(lines) + "\n"
+
+
+def move_instance_terminal(text, cell, instance, net, new_net):
+    """Move the terminal of one subcircuit instance in `cell` from `net` onto new_net.
+
+    A zero-volt source that a bench places between the two nets then reads the
+    current that the instance takes from that net. The instance must have
+    exactly one terminal on `net`.
+    """
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise NetlistError(f"the subcircuit {cell} has no .ends")
+    found = [index for index in range(start + 1, end) if lines[index].split()[:1] == [instance]]
+    if len(found) != 1:
+        raise NetlistError(f"{cell} has {len(found)} instances named {instance}, not one")
+    if any(new_net in lines[index].split() for index in range(start, end)):
+        raise NetlistError(f"{cell} already has a net {new_net}")
+
+    # Terminals run from the second token to the subcircuit name, the last token without '='
+    tokens = lines[found[0]].split()
+    plain = [index for index, token in enumerate(tokens) if "=" not in token]
+    terminals = [index for index in plain[1:-1] if tokens[index] == net]
+    if len(terminals) != 1:
+        raise NetlistError(f"{instance} has {len(terminals)} terminals on {net}, not one")
+    tokens[terminals[0]] = new_net
+    lines[found[0]] = " ".join(tokens)
+    return "\n".join(lines) + "\n"

@@ -76,3 +76,32 @@ def test_drain_and_source_in_either_order():
     text = TEXT.replace("XPASS rail og vdd vdd", "XPASS vdd og rail vdd").replace("XTWIN1 rail og vdd vdd", "XTWIN1 rail og vss vdd")
     opened = netlist.split_net(text, "reg", "rail", "rail_drive", [("rail", "og", "vdd", "vdd"), ("rail", "og")])
     assert device(opened, "XPASS")[1:5] == ["vdd", "og", "rail_drive", "vdd"]
+
+
+TOP = """* top level for the ammeter tests
+.subckt top vdd vss iout fout
+xtl vdd vss id2 iout tl
+xring vdd vss iout fout ring
+Cwire_iout iout vss 10f
+.ends top
+"""
+
+
+def test_instance_terminal_moves():
+    print("Move the ring's iout terminal, so that a source between the nets reads IOUT")
+    opened = netlist.move_instance_terminal(TOP, "top", "xring", "iout", "iout_ring")
+    assert device(opened, "xring") == ["xring", "vdd", "vss", "iout_ring", "fout", "ring"]
+    assert device(opened, "xtl")[4] == "iout"
+    assert device(opened, "Cwire_iout")[1] == "iout"
+
+
+@pytest.mark.parametrize("instance, net, new_net, message", [
+    ("xnone", "iout", "iout_ring", "0 instances"),
+    ("xring", "id2", "id2_ring", "0 terminals"),
+    ("xring", "iout", "fout", "already has a net fout"),
+    ("xring", "ring", "ring_x", "0 terminals"),
+])
+def test_refused_ammeters(instance, net, new_net, message):
+    print(f"Refuse {instance} {net} -> {new_net}")
+    with pytest.raises(NetlistError, match=message):
+        netlist.move_instance_terminal(TOP, "top", instance, net, new_net)

@@ -58,6 +58,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Whole-circuit runs took 15 to 40 minutes.** A pulse clock at 32.768 kHz puts four breakpoints a cycle on the analog solver, which was half of the 14,000 steps per 10 ms of a system run, and the old output stage needed a step of a thousandth of a ring period. The clock now comes from a digital oscillator that drives only the logic, the ring runs near 384 Hz on windows of 2048 cycles, and the step is a hundredth of a ring period.
 
+**A device probe found nothing on the drawn translinear loop.** startup read IOUT as the drain current of XM4C by its instance name, which extraction renumbers, so the crossings run of 2026-12-23 gave no start-up figure at any of its six corners. startup is now a command bench that copies the top level with the ring's iout terminal on a net of its own and reads IOUT from a zero-volt source between the two nets.
+
 **The Icarus shim reports time reversals.** In the system run at tt on the schematics of 2026-12-23, ngspice printed six lines of "time reversal in Icarus Shim VPI", each within 10 us after a window_done, where the analog solver took back a step after the logic had moved on. The accumulator matched the ring-node count exactly in that run (0%), so the logic's state was not disturbed there, but the shim cannot undo a step, and the bench's accumulator check is what stands guard. No fix is in place.
 
 ## Logic
