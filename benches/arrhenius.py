@@ -52,6 +52,11 @@ xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 * Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
+* Charge tolerance below the charge of a Schmitt node
+* At the default 10 fC a step of a hundredth of a ring period can jump the Schmitt's few-fF output
+* into its middle state and back, which fout shows as a double edge.
+.option chgtol=1e-16
+
 * clock-buffer input and wire on fout
 xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

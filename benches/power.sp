@@ -35,9 +35,9 @@ cwire fout 0 20f
 .control
 set num_threads=1
 save i(vsup) v(fout)
-tran 0.1u 3m 0 0.1u
-meas tran isup avg i(vsup) from=2m to=3m
-meas tran fring trig v(fout) val=0.9 td=2m rise=1 targ v(fout) val=0.9 td=2m rise=21
+tran 0.1u 1.5m 0 0.1u
+meas tran isup avg i(vsup) from=1m to=1.5m
+meas tran fring trig v(fout) val=0.9 td=1m rise=1 targ v(fout) val=0.9 td=1m rise=21
 let active_uw = -isup * supply * 1e6
 let fout_khz = 20 / fring / 1000
 echo "active_uw = $&active_uw"

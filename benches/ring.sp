@@ -29,6 +29,11 @@ Cwire fout 0 20f
 * Gear integration, as an option card so that every reset keeps it
 .option method=gear
 
+* Charge tolerance below the charge of a Schmitt node
+* At the default 10 fC a step of a hundredth of a ring period can jump the Schmitt's few-fF output
+* into its middle state and back, which fout shows as a double edge.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 set wr_singlescale
