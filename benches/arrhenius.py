@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from faite import arrhenius  # noqa: E402
+from faite import arrhenius, bench  # noqa: E402
 from faite.edges import rising_crossings  # noqa: E402
 
 TARGET_EV = 0.2
@@ -73,20 +73,6 @@ wrdata {out} v(fout)
 """
 
 
-def corner():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "iref": float(os.environ["SIGNOFF_IREF"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"arrhenius: {missing} is not set; run this through signoff")
-
-
 def expected_hz(temp_c):
     x = arrhenius.reciprocal_kt([temp_c, 27.0])
     return F_27C_HZ * float(np.exp(-TARGET_EV * (x[0] - x[1])))
@@ -142,7 +128,7 @@ def sweep(setup, pool, temps, code):
 
 
 def main():
-    setup = corner()
+    setup = bench.corner("arrhenius")
     # two simulations at once, since signoff already runs corners and samples side by side
     workers = int(os.environ.get("FAITE_WORKERS", 2))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ring rail regulator and translinear follower loops by double injection"""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_margin  # noqa: E402
-from faite import netlist  # noqa: E402
+from faite import bench, netlist  # noqa: E402
 
 # Break points: cell, net, the new net, the devices moved onto it, and the driven and driving sides.
 # The rail is broken between the output stage (the pass device with its Miller capacitor) and its
@@ -73,26 +72,12 @@ wrdata loop_{loop}_{case}.txt ti {{$voltage_run}}.tv
 """
 
 
-def corner():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "iref": float(os.environ["SIGNOFF_IREF"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"loops: {missing} is not set; run this through signoff")
-
-
 def main():
-    setup = corner()
+    setup = bench.corner("loops")
     folder = setup["folder"]
 
     # Split both gates in a copy of the netlist that signoff simulates
-    text = setup["netlist"].read_text()
+    text = Path(setup["netlist"]).read_text()
     try:
         for cell, net, new_net, devices, _, _ in BREAKS.values():
             text = netlist.split_net(text, cell, net, new_net, devices)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Start-up of IOUT after enable on the whole analog macro"""
 
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from faite import edges, netlist  # noqa: E402
+from faite import bench, edges, netlist  # noqa: E402
 from faite.settle import period_average, settle_time  # noqa: E402
 
 # The drawn cells' devices are renumbered in extraction, so IOUT is read from a zero-volt source
@@ -68,22 +67,8 @@ wrdata startup.txt i(vmeas) v(fout)
 """
 
 
-def corner():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "iref": float(os.environ["SIGNOFF_IREF"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"startup: {missing} is not set; run this through signoff")
-
-
 def main():
-    setup = corner()
+    setup = bench.corner("startup")
     folder = setup["folder"]
 
     # Copy the top level with the ring's iout terminal on a net of its own

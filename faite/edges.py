@@ -80,16 +80,22 @@ class Result:
     checked: list
 
 
-def rising_crossings(time, voltage, level):
-    """Times at which voltage rises through level, interpolated between samples."""
+def checked_waveform(time, values, least=2):
+    """time and values as float arrays, or an error if they can't be one sampled waveform."""
     time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise MeasurementError("a waveform needs matching time and voltage columns of two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < least:
+        raise MeasurementError(f"a waveform needs matching time and value columns of {least} samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise MeasurementError("a waveform holds a value that is not a finite number")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards in a waveform")
+    return time, values
+
+
+def rising_crossings(time, voltage, level):
+    """Times at which voltage rises through level, interpolated between samples."""
+    time, voltage = checked_waveform(time, voltage)
 
     # Keep the last of repeated time points, which ngspice writes at breakpoints
     keep = np.append(np.diff(time) > 0, True)

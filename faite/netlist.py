@@ -18,6 +18,21 @@ def logical_lines(text):
     return lines
 
 
+def subcircuit(lines, cell, new_net):
+    """First and .ends line of `cell`, which must not have a net new_net yet."""
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise NetlistError(f"the subcircuit {cell} has no .ends")
+    if any(new_net in lines[index].split() for index in range(start, end)):
+        raise NetlistError(f"{cell} already has a net {new_net}")
+    return start, end
+
+
 def device_nodes(tokens):
     """Index of the model and the nodes of a kit device instance (X name nodes... model params)."""
     for index, token in enumerate(tokens[1:], start=1):
@@ -39,16 +54,7 @@ def split_net(text, cell, net, new_net, devices):
     Each pattern must match exactly one device.
     """
     lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
-    if start is None:
-        raise NetlistError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
-    if end is None:
-        raise NetlistError(f"the subcircuit {cell} has no .ends")
-    if any(new_net in lines[index].split() for index in range(start, end)):
-        raise NetlistError(f"{cell} already has a net {new_net}")
+    start, end = subcircuit(lines, cell, new_net)
 
     # Find each device by its nodes
     for pattern in devices:
@@ -86,19 +92,10 @@ def move_instance_terminal(text, cell, instance, net, new_net):
     exactly one terminal on `net`.
     """
     lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.IGNORECASE)), None)
-    if start is None:
-        raise NetlistError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
-    if end is None:
-        raise NetlistError(f"the subcircuit {cell} has no .ends")
+    start, end = subcircuit(lines, cell, new_net)
     found = [index for index in range(start + 1, end) if lines[index].split()[:1] == [instance]]
     if len(found) != 1:
         raise NetlistError(f"{cell} has {len(found)} instances named {instance}, not one")
-    if any(new_net in lines[index].split() for index in range(start, end)):
-        raise NetlistError(f"{cell} already has a net {new_net}")
 
     # Terminals run from the second token to the subcircuit name, the last token without '='
     tokens = lines[found[0]].split()

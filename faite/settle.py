@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from faite.edges import MeasurementError
+from faite.edges import MeasurementError, checked_waveform
 
 
 def period_average(time, current, period):
@@ -12,14 +12,7 @@ def period_average(time, current, period):
     frequency, such as the charge that a moving rail pushes through a node's
     capacitance, averages out and the current that sets the frequency is left.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
-        raise MeasurementError("a current record needs matching time and current columns of three samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasurementError("a current record holds a value that is not a finite number")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time runs backwards in a current record")
+    time, current = checked_waveform(time, current, least=3)
     if not period > 0 or period > time[-1] - time[0]:
         raise MeasurementError(f"a period of {period:.3g} s does not fit the record")
 

@@ -31,4 +31,4 @@ A day at 100 C must leave acc below 2^64, and each count must stay below 65535. 
 | 0.2 eV (tap 49) | 3.405 kHz | 2 | 7 | 500 ms | 1,703 | 5.0e11 |
 | 0.2 eV (tap 49) | 3.405 kHz | 4 | 7 | 500 ms | 1,703 | 1.5e18 |
 
-Tap 0 gives the fastest ring of any setting, so its rows bound every setting below 0.2 eV. The frequencies come from the power bench at ff_hot (tap 0, fout_khz) and the arrhenius bench at ff_hot (f_hz_100 after the trim).
+Tap 0 gives the fastest ring of any setting, so its rows bound every setting below 0.2 eV. The frequencies come from the sign-off run of commit b2866ac on the schematic ring, from the power bench at ff_hot (tap 0, fout_khz) and the arrhenius bench at ff_hot (f_hz_100 after the trim). The drawn ring runs about 8% slower than that schematic (ring_constant_extracted in the ring's own configuration), so the table errs on the safe side. The ring bench now holds a single fout edge up to 1 uA at 100 C, about 170 kHz on the schematic.
