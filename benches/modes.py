@@ -65,7 +65,7 @@ def enable_to_window_ms(traces, vdd):
 def main():
     setup = wholechip.corner()
     target = TARGET_EDGES / (WINDOW_CYCLES / wholechip.CLK_HZ)
-    code = wholechip.tap_code(setup["temp"], target)
+    code = wholechip.tap_code(setup["temp"], target, setup["process"])
     pins = PINS.format(code=code, taps=wholechip.static_taps(code))
     measured, traces = wholechip.simulate(setup, "modes", pins, STOP_S, target)
     try:

@@ -16,7 +16,8 @@ from faite.settle import period_average, settle_time  # noqa: E402
 # The drawn cells' devices are renumbered in extraction, so IOUT is read from a zero-volt source
 # between the translinear output and the ring, in a copy of the top level. The current there carries
 # the charge that the ring's switching pushes through the iout node, so it is averaged over one ring
-# period before it is held to 2% of its settled value.
+# period before it is held to 2% of its settled value. The first averages reach back into power-down,
+# so the figure is never shorter than one ring period after enable, which errs on the safe side.
 ENABLE_S = 1e-3
 FINAL_FROM_S = 85e-3
 TOLERANCE = 0.02

@@ -7,9 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wholechip  # noqa: E402
 
-# windows of 2048 clk cycles, with about 24 ring edges each
+# windows of 2048 clk cycles, with about 28 ring edges each, so that every corner keeps 20
 WINDOW_CYCLES = 2048
-TARGET_EDGES = 24
+TARGET_EDGES = 28
 WINDOWS = 3
 ENABLE_S = 1e-3
 
@@ -37,7 +37,7 @@ def main():
     setup = wholechip.corner()
     window_s = WINDOW_CYCLES / wholechip.CLK_HZ
     target = TARGET_EDGES / window_s
-    code = wholechip.tap_code(setup["temp"], target)
+    code = wholechip.tap_code(setup["temp"], target, setup["process"])
     pins = PINS.format(code=code, taps=wholechip.static_taps(code))
     # The first window opens 2^11 clk cycles after enable, and window_done follows 68 cycles after each.
     stop = ENABLE_S + (wholechip.HOLDOFF_CYCLES + 68 + 64 + WINDOWS * WINDOW_CYCLES) / wholechip.CLK_HZ

@@ -17,6 +17,10 @@ HOLDOFF_CYCLES = 2048
 CODE_0P2 = 49
 F_27C_HZ = 600.0
 LN_F_PER_CODE_27C = 0.0996
+
+# ring frequency over that model at each process, from the window counts of the system runs on the
+# drawn ring (22 edges at tt and 19 at ss_cold for an aim of 24, about 70 at ff_hot on the schematic)
+PROCESS_FACTOR = {"tt": 0.92, "ss": 0.8, "ff": 2.7}
 # a hundredth of a ring period, with a quarter in hand for the fast corner
 STEPS_PER_PERIOD = 125
 NODE_FILE = "ring_node.txt"
@@ -98,6 +102,7 @@ def corner():
         return {
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "process": os.environ["SIGNOFF_PROCESS"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -106,11 +111,11 @@ def corner():
         sys.exit(f"wholechip: {missing} is not set; run this through signoff")
 
 
-def tap_code(temp_c, target_hz):
-    """Tap whose ring runs near target_hz at this temperature."""
+def tap_code(temp_c, target_hz, process="tt"):
+    """Tap whose ring runs near target_hz at this temperature and process."""
     kelvin = temp_c + arrhenius.KELVIN
     x = arrhenius.reciprocal_kt([temp_c, 27.0])
-    f_0p2 = F_27C_HZ * math.exp(-0.2 * (x[0] - x[1]))
+    f_0p2 = F_27C_HZ * PROCESS_FACTOR.get(process, 1.0) * math.exp(-0.2 * (x[0] - x[1]))
     per_code = LN_F_PER_CODE_27C * (27.0 + arrhenius.KELVIN) / kelvin
     return int(min(63, max(0, round(CODE_0P2 - math.log(target_hz / f_0p2) / per_code))))
 

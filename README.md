@@ -36,26 +36,35 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-23 that started at 00:59 UTC, `signoff run signoff/faite.toml` in a fresh clone of commit b2866ac through `.ci/run`, which ended SIGNOFF OPEN, on the schematics of all seven cells with estimated wire loads. No cell is drawn yet, so no figure is from an extracted layout, and the specification's rows that ask for extracted transistors are open in signoff/pending.
+The figures below come from a run of `.ci/run` in a fresh clone of commit e40b234 with an empty HOME, started at 06:14 UTC on 2026-12-23, in which `signoff run signoff/faite.toml` ran every bench. That run was stopped after 51 minutes, with system at ss_cold failed (one window held 19 ring edges, fewer than the 20 that the accumulator check asks for) and system at ff_hot still running, so it gave no verdict. The system bench now aims each corner's tap at about 28 edges a window, and its ss_cold and ff_hot figures, and the modes figures, come from `signoff sim` runs of that bench on commit SIMCOMMIT. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| e0_trimmed, eV | at most 0.01 | 0.00049 (tap 49) | 0.00032 (tap 48) | 0.00241 (tap 49) |
-| e0_trimmed_mismatch, eV, 5 samples at tt | at most 0.01 | 0.00014, 0.00092, 0.00240; two samples stopped on a double fout edge (open) | | |
-| arrhenius_linearity | at most 0.05 | 0.0114 | 0.0092 | 0.0150 |
-| power_active, uW, tap 0 | at most 15 | 9.83 | | |
-| power_down, nA | at most 50 | 1.53 | | |
-| startup, ms, tap 49 | at most 50 | 0.078 | 0.295 | 0.048 |
-| servo_phase_margin, degrees | at least 55 | 68.5 | 70.2 | 65.2 |
+| e0_trimmed, eV | at most 0.01 | 0.00128 (tap 49) | 0.00011 (tap 48) | 0.00345 (tap 49) |
+| e0_trimmed_mismatch, eV, 5 samples at tt | at most 0.01 | 0.00155, 0.00195, 0.00167, 0.00208, 0.00327 (taps 52, 54, 41, 48, 54) | | |
+| arrhenius_linearity | at most 0.05 | 0.0167 | 0.0124 | 0.0205 |
+| power_active, uW, tap 0 | at most 15 | 10.0 | | |
+| power_down, nA | at most 50 | 1.56 | | |
+| startup, ms, tap 49 | at most 50 | 1.84 | 9.30 | 0.355 |
+| servo_phase_margin, degrees | at least 55 | 70.2 | 70.0 | 73.0 |
 | ladder_loop_phase_margin, degrees | at least 55 | 73.9 | 74.9 | 73.6 |
-| function, %, n = 2 | at most 1 | 0 (24 to 25 edges a window) | 0 (20) | 0 (69 to 71) |
-| function_modes, % | at most 1 | 0 (5 windows over n = 1, 4 and 2, across a power-down and a clear) | | |
-| enable_to_window, ms (the project's own) | at least 50 | 62.5 | | |
-| translinear_law, % (the project's own) | at most 3 | 0.78 | 1.41 | 0.66 |
+| function, %, n = 2 | at most 1 | 0 (22 edges a window or more) | SYSSS | SYSFF |
+| function_modes, % | at most 1 | MODES | | |
+| enable_to_window, ms (the project's own) | at least 50 | 62.53 | | |
+| translinear_law, % (the project's own) | at most 3 | 0.686 | 0.635 | 0.675 |
+| fout_edge, ns (the project's own) | at most 5 | 0.65 | 1.69 | 0.35 |
+| ring_single_edge (the project's own) | 0 | 0 | 0 | 0 |
+| ring_single_edge_mismatch, 10 samples at tt (the project's own) | 0 | 0 in every sample | | |
+| rail_loop_phase_margin, degrees (the project's own) | at least 55 | 68.5 | 66.0 | 66.8 |
+| follower_loop_phase_margin, degrees (the project's own) | at least 55 | 61.4 | 69.1 | 75.3 |
+| ring_supply_low_current, 3.5 nA (the project's own) | 0.99 to 1.01 | 1.00042 | 1.00020 | 0.99894 |
+| ring_supply_high_current, 167 nA (the project's own) | 0.99 to 1.01 | 1.00015 | 1.00042 | 0.99937 |
 
-The ring at the trimmed 0.2 eV tap ran at 147 Hz at -20 C, 502 Hz at 20 C and 2.78 kHz at 100 C at tt (arrhenius, tt). The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. In the same run fout's 10-90% edge was 0.387 ns at tt, 0.532 ns at ss_cold and 0.316 ns at ff_hot (row fout_edge, at most 5 ns), and the ring's frequency at 1.98 V over that at 1.62 V was 0.999991 at 3.5 nA and 0.999953 at 167 nA.
+Each loop row gives the smallest margin of its cases. The servo's DC loop gain was 93.2, 92.9 and 88.0 dB at the 0.2 eV tap and 77.4, 77.0 and 78.3 dB at tap 0 (tt, ss_cold, ff_hot), where the positive path through the pair had a gain G of 0.84, 0.83 and 0.75, so the drop between the two taps is the factor 1 - G that a cut at the inverting input would not show. The ladder loop's DC gain was 60.5 dB at every corner. The start-up figure is the last time at which IOUT, averaged over one ring period, lay more than 2% from its settled value, so it is never shorter than one ring period (9.2 ms at ss_cold).
 
-That run took 1,745 s (29 minutes) of wall time and 132 CPU-minutes on 8 cores, so a 2-core machine should need about 70 minutes (132 CPU-minutes over two cores, not run). The benches that take longest are modes (about 22 CPU-minutes, tt only), system (about 10 CPU-minutes at each corner) and arrhenius (about 6 CPU-minutes for each corner and each of the five mismatch samples), which run side by side.
+The drawn cells have configurations of their own, which the same commit's `make test` runs. Their last runs, on the layouts of this commit, gave SIGNOFF PASS with zero DRC errors and an LVS match: pair_e0 of 0.2037, 0.2042 and 0.2015 eV, translinear_law_extracted of 0.686, 0.635 and 0.675%, and ring_constant_extracted of 170.3, 145.2 and 222.1 Hz/nA at tt, ss_cold and ff_hot. The planted layout fault (tests/faults/pair_unit_width.patch) was caught by LVS in the pair's configuration, and the planted circuit fault (tests/faults/bias_clamp_gate.patch) raised the power-down current to 667 nA in a `signoff sim` run of powerdown on a patched copy. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings.
+
+The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of this commit was not completed here, so its wall and CPU time are not known yet. In the stopped run, system took 14 CPU-minutes at tt and was past 35 at ff_hot, where its tap gave about three times the aimed edge count, modes took about 30 and each start-up run 6 to 17 CPU-minutes.
 
 ## Running
 

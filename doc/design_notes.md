@@ -60,6 +60,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A device probe found nothing on the drawn translinear loop.** startup read IOUT as the drain current of XM4C by its instance name, which extraction renumbers, so the crossings run of 2026-12-23 gave no start-up figure at any of its six corners. startup is now a command bench that copies the top level with the ring's iout terminal on a net of its own and reads IOUT from a zero-volt source between the two nets.
 
+**The drawn ring left a window short of edges at ss_cold.** The system bench chose its tap from a model of the schematic ring at tt, so on the drawn ring, about 8% slower, one window at ss_cold held 19 ring edges, below the 20 that the accumulator check asks for, and at ff_hot the ring ran about three times faster than aimed and the run took over 35 CPU-minutes. The tap is now chosen with a factor for each process (0.92 at tt, 0.8 at ss, 2.7 at ff) and an aim of 28 edges a window.
+
 **The Icarus shim reports time reversals.** In the system run at tt on the schematics of 2026-12-23, ngspice printed six lines of "time reversal in Icarus Shim VPI", each within 10 us after a window_done, where the analog solver took back a step after the logic had moved on. The accumulator matched the ring-node count exactly in that run (0%), so the logic's state was not disturbed there, but the shim cannot undo a step, and the bench's accumulator check is what stands guard. No fix is in place.
 
 ## Logic
