@@ -19,7 +19,7 @@ from faite.settle import period_average, settle_time  # noqa: E402
 # period before it is held to 2% of its settled value. The first averages reach back into power-down,
 # so the figure is never shorter than one ring period after enable, which errs on the safe side.
 ENABLE_S = 1e-3
-FINAL_FROM_S = 85e-3
+FINAL_FROM_S = 50e-3
 TOLERANCE = 0.02
 DECK = """FAITE start-up of IOUT after enable
 .include {header}
@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas) v(fout)
-tran 2u 100m 0 20u
+tran 2u 60m 0 20u
 wrdata startup.txt i(vmeas) v(fout)
 .endc
 .end
@@ -84,7 +84,7 @@ def main():
     # Run the enable
     deck = DECK.format(top=top, **setup)
     (folder / "startup.sp").write_text(deck)
-    print("startup: enable at 1 ms, 100 ms at a step of 20 us", flush=True)
+    print("startup: enable at 1 ms, 60 ms at a step of 20 us", flush=True)
     result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "startup.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):

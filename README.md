@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone of commit e40b234 with an empty HOME, started at 06:14 UTC on 2026-12-23, in which `signoff run signoff/faite.toml` ran every bench. That run was stopped after 51 minutes, with system at ss_cold failed (one window held 19 ring edges, fewer than the 20 that the accumulator check asks for) and system at ff_hot still running, so it gave no verdict. The system bench now aims each corner's tap at about 28 edges a window, and its ss_cold and ff_hot figures, and the modes figures, come from `signoff sim` runs of that bench on commit SIMCOMMIT. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads.
+The figures below come from a run of `.ci/run` in a fresh clone of commit e40b234 with an empty HOME, started at 06:14 UTC on 2026-12-23, in which `signoff run signoff/faite.toml` ran every bench. That run was stopped after 51 minutes, with system at ss_cold failed (one window held 19 ring edges, fewer than the 20 that the accumulator check asks for) and system at ff_hot still running, so it gave no verdict. The system bench now aims each corner's tap at about 28 edges a window, and its ss_cold and ff_hot figures, and the modes figures, come from `signoff sim` runs of those benches on commit 09e1907. At ff_hot even tap 63 runs the ring faster than aimed, so its windows hold about 62 edges. The startup bench was then shortened from 100 to 60 ms, with its settled value taken from 50 to 60 ms, and gave 1.86 ms at tt in a `signoff sim` run of the final commit; the ss_cold and ff_hot figures below are from the 100 ms version. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ The figures below come from a run of `.ci/run` in a fresh clone of commit e40b23
 | startup, ms, tap 49 | at most 50 | 1.84 | 9.30 | 0.355 |
 | servo_phase_margin, degrees | at least 55 | 70.2 | 70.0 | 73.0 |
 | ladder_loop_phase_margin, degrees | at least 55 | 73.9 | 74.9 | 73.6 |
-| function, %, n = 2 | at most 1 | 0 (22 edges a window or more) | SYSSS | SYSFF |
-| function_modes, % | at most 1 | MODES | | |
+| function, %, n = 2 | at most 1 | 0 (22 edges a window or more) | 0 (tap 37, 30 edges or more) | 0 (tap 63, 62 edges or more) |
+| function_modes, % | at most 1 | 0 (5 windows of 22 or 23 edges over n = 1, 4 and 2, across a power-down and a clear) | | |
 | enable_to_window, ms (the project's own) | at least 50 | 62.53 | | |
 | translinear_law, % (the project's own) | at most 3 | 0.686 | 0.635 | 0.675 |
 | fout_edge, ns (the project's own) | at most 5 | 0.65 | 1.69 | 0.35 |
@@ -64,7 +64,7 @@ Each loop row gives the smallest margin of its cases. The servo's DC loop gain w
 
 The drawn cells have configurations of their own, which the same commit's `make test` runs. Their last runs, on the layouts of this commit, gave SIGNOFF PASS with zero DRC errors and an LVS match: pair_e0 of 0.2037, 0.2042 and 0.2015 eV, translinear_law_extracted of 0.686, 0.635 and 0.675%, and ring_constant_extracted of 170.3, 145.2 and 222.1 Hz/nA at tt, ss_cold and ff_hot. The planted layout fault (tests/faults/pair_unit_width.patch) was caught by LVS in the pair's configuration, and the planted circuit fault (tests/faults/bias_clamp_gate.patch) raised the power-down current to 667 nA in a `signoff sim` run of powerdown on a patched copy. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings.
 
-The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of this commit was not completed here, so its wall and CPU time are not known yet. In the stopped run, system took 14 CPU-minutes at tt and was past 35 at ff_hot, where its tap gave about three times the aimed edge count, modes took about 30 and each start-up run 6 to 17 CPU-minutes.
+The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of the final commit was not completed here, so its wall and CPU time are not known yet; `.ci/run` prints both. The longest single runs seen were system at ff_hot (about 37 CPU-minutes), modes (about 30), system at ss_cold (about 20) and at tt (14). Added up from the runs seen, a whole run needs roughly 3 CPU-hours, close to the 3-hour budget, so a 2-core machine would need about 90 to 100 minutes (an estimate, not run).
 
 ## Running
 

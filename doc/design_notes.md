@@ -50,9 +50,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Loops
 
-**A break at the pass device's gate saw a local positive loop.** Splitting the rail regulator at XPASS's gate, with the Miller capacitor on the OTA side, gave a loop gain at ff_hot and tap 0 whose phase rose to +277 degrees while its magnitude fell, the mark of right-half-plane poles. With the gate held, the OTA drives the rail through the Miller capacitor, and the rail drives the OTA through the divider, a loop that does not pass that break. A current step on the rail in the closed loop settled without ringing. The break is now at the rail, between the pass device with its Miller capacitor and the load, as the servo's is at its output, and the margin is 71 to 104 degrees.
+**A break at the pass device's gate saw a local positive loop.** Splitting the rail regulator at XPASS's gate, with the Miller capacitor on the OTA side, gave a loop gain at ff_hot and tap 0 whose phase rose to +277 degrees while its magnitude fell, the mark of right-half-plane poles. With the gate held, the OTA drives the rail through the Miller capacitor, and the rail drives the OTA through the divider, a loop that does not pass that break. A current step on the rail in the closed loop settled without ringing. The break is now at the rail, between the pass device with its Miller capacitor and the load, as the servo's is at its output, and the smallest margin over the four cases was 66.0 to 68.5 degrees at the three corners on the extracted ring (the run of e40b234 in the README).
 
-**The sb follower had 46 degrees at tap 0.** With ID2 near 0.7 uA the follower's crossing moved to 1.4 MHz, close to its second pole. Its capacitor grew from 8 x 8 um to 24 x 24 um (1.2 pF), which moves the crossing under 0.5 MHz and gives 67 degrees or more at every corner on the schematic.
+**The sb follower had 46 degrees at tap 0.** With ID2 near 0.7 uA the follower's crossing moved to 1.4 MHz, close to its second pole. Its capacitor grew from 8 x 8 um to 24 x 24 um (1.2 pF), which moves the crossing under 0.5 MHz and gave 67 degrees or more at every corner on the schematic and 61.4, 69.1 and 75.3 degrees at tt, ss_cold and ff_hot on the drawn cell.
 
 ## Whole-circuit benches
 
