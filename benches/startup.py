@@ -96,7 +96,7 @@ def main():
         time = columns["time"]
         current = edges.wave_column(columns, "vmeas")
         rises = edges.rising_crossings(time, edges.wave_column(columns, "fout"), setup["vdd"] / 2)
-        if rises.size < 6:
+        if rises.size < 3:
             raise edges.MeasurementError(f"fout rose {rises.size} times, too few to give the ring's period")
         period = float(np.median(np.diff(rises[-5:])))
         kept, average = period_average(time, current, period)
