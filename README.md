@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone of commit e40b234 with an empty HOME, started at 06:14 UTC on 2026-12-23, in which `signoff run signoff/faite.toml` ran every bench. That run was stopped after 51 minutes, with system at ss_cold failed (one window held 19 ring edges, fewer than the 20 that the accumulator check asks for) and system at ff_hot still running, so it gave no verdict. The system bench now aims each corner's tap at about 28 edges a window, and its ss_cold and ff_hot figures, and the modes figures, come from `signoff sim` runs of those benches on commit 09e1907. At ff_hot even tap 63 runs the ring faster than aimed, so its windows hold about 62 edges. The startup bench was then shortened from 100 to 60 ms, with its settled value taken from 50 to 60 ms, and gave 1.86 ms at tt in a `signoff sim` run of the final commit; the ss_cold and ff_hot figures below are from the 100 ms version. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads.
+The figures below come from a run of `.ci/run` in a fresh clone of commit e40b234 with an empty HOME, started at 06:14 UTC on 2026-12-23, in which `signoff run signoff/faite.toml` ran every bench. That run was stopped after 51 minutes, with system at ss_cold failed (one window held 19 ring edges, fewer than the 20 that the accumulator check asks for) and system at ff_hot still running, so it gave no verdict. The system bench now aims each corner's tap at about 28 edges a window, and its ss_cold and ff_hot figures, and the modes figures, come from `signoff sim` runs of those benches on commit 09e1907. At ff_hot even tap 63 runs the ring faster than aimed, so its windows hold about 62 edges. The startup bench was then shortened from 100 to 60 ms, with its settled value taken from 50 to 60 ms, and gave 1.86, 9.30 and 0.355 ms at tt, ss_cold and ff_hot in `signoff sim` runs of the final commit, the same as the 100 ms version below to three figures. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
