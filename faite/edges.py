@@ -260,25 +260,31 @@ def measure(time, clk, fout, window_done, vdd, acc, n_select, window_select, cle
     return Result(segment, worst, checked)
 
 
-def read_wave(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, first, least=1):
+    """Header names and numbers of a wrdata file whose first column is named first."""
     path = Path(path)
     try:
         lines = path.read_text().split("\n")
     except OSError as error:
         raise MeasurementError(f"can't read {path}: {error.strerror}") from None
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasurementError(f"{path} does not begin with a header of vector names")
+    if len(names) < 2 or names[0] != first:
+        raise MeasurementError(f"{path} does not begin with a header of vector names from {first}")
     rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows:
-        raise MeasurementError(f"{path} holds no samples")
+    if len(rows) < least:
+        raise MeasurementError(f"{path} holds fewer than {least} samples")
     if any(len(row) != len(names) for row in rows):
         raise MeasurementError(f"{path} has a row whose length differs from its header")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
         raise MeasurementError(f"{path} holds something that is not a number") from None
+    return names, data
+
+
+def read_wave(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    names, data = read_table(path, "time")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

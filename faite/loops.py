@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from faite.edges import MeasurementError
+from faite.edges import MeasurementError, read_table
 
 
 def read_ac(path):
@@ -15,23 +15,10 @@ def read_ac(path):
     imaginary, after a single frequency column. A vector taken from another
     plot carries that plot's name (ac1.tv), which is dropped.
     """
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"can't read {path}: {error.strerror}") from None
-    names = [re.sub(r"^ac\d+\.", "", name) for name in lines[0].split()]
-    if len(names) < 3 or names[0] != "frequency" or (len(names) - 1) % 2:
-        raise MeasurementError(f"{path} does not begin with a frequency column and pairs of complex columns")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two frequencies")
-    if any(len(row) != len(names) for row in rows):
-        raise MeasurementError(f"{path} has a row whose length differs from its header")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path} holds something that is not a number") from None
+    names, data = read_table(path, "frequency", least=2)
+    names = [re.sub(r"^ac\d+\.", "", name) for name in names]
+    if len(names) < 3 or (len(names) - 1) % 2:
+        raise MeasurementError(f"{path} does not hold pairs of complex columns after its frequency")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not a finite number")
     vectors = {"frequency": data[:, 0]}
