@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Long Schmitt stacks could not fall back at high IOUT.** With the Schmitt's stacked devices at L = 8 um and short feedback devices, fout stuck high at 27 C from 357 nA and at -20 C from 167 nA (ring bench at tt). The feedback pfet held the middle node of the pfet stack low, so the stack could not lift the output within the few microseconds that n5 spends low. Stacks and feedback devices of L = 2 um give thresholds of 0.60 to 0.68 V rising and 0.30 to 0.33 V falling and switch at every current from 0.12 nA to 1 uA.
 
-**A Schmitt node jumped into its middle state at a coarse step.** At ff_hot, 100 C and 0.83 nA, two of ten mismatch samples showed a double fall of fout at a maximum step of a hundredth of a period, and none at a thousandth. The Schmitt output moved from 0 to 0.86 V in one 34 us step, into the unstable middle of its two states, and came back. Its charge is a few fC, below ngspice's default charge tolerance of 10 fC, so the step control did not watch it. `chgtol=1e-16` cost 4% more points in that run and removed the double edge, and the step stays at a hundredth of a period. Every bench that counts or times fout edges sets it (ring, ring_supply, ring_block, arrhenius, system and modes). Set for every simulation, it made start-up runs on the extracted cells take 11 CPU-minutes, because it tightens the step on every small parasitic node, so the benches that read only currents (startup, power) leave it at its default.
+**A Schmitt node jumped into its middle state at a coarse step.** At ff_hot, 100 C and 0.83 nA, two of ten mismatch samples showed a double fall of fout at a maximum step of a hundredth of a period, and none at a thousandth. The Schmitt output moved from 0 to 0.86 V in one 34 us step, into the unstable middle of its two states, and came back. Its charge is a few fC, below ngspice's default charge tolerance of 10 fC, so the step control did not watch it. `chgtol=1e-16` cost 4% more points in that run and removed the double edge, and the step stays at a hundredth of a period. Every bench that counts or times fout edges sets it (ring, ring_supply, ring_block, arrhenius, system and modes). With it set for every simulation, start-up runs on the extracted cells took 11 to 17 CPU-minutes in the runs of 2026-12-23. The benches that read only currents (startup, power) therefore leave it at its default. Their cost without it was not measured on its own, because the start-up run was shortened to 60 ms at the same time.
 
 **The free Schmitt moved the rail.** With the Schmitt's supply unlimited, the startup bench at tt gave a settling time of 98 ms: IOUT's mean settled within 2 ms, but spikes of up to 5% came with every ring period, because the Schmitt drew up to about 1 uA while n5 crossed and the rail moved from 1.165 to 1.30 V. Starving the Schmitt at IOUT/2 like a ring stage removed the spikes, but at 0.12 nA its output edge took about 0.1 ms, the level shifter's two inputs overlapped for that long, and fout chattered on its falling edge (two extra edges at -20 C in the ring bench at tt). The Schmitt and its complement inverter are now limited to 25 nA each from the bleed's mirror, which keeps their edges under a microsecond and their pulses small, and the startup bench gives 0.078 ms at tt.
 
