@@ -1,14 +1,24 @@
 # FAITE build and test
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
+# project Python environment, made on first use
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout snapshots test pytest signoff system logic crossings clean
+.PHONY: all rtl layout snapshots test pytest signoff system logic crossings venv clean
 
 all: rtl layout
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 rtl:
 	$(MAKE) -C rtl all
@@ -23,22 +33,22 @@ snapshots: layout
 # unit tests of the measurement code, then the whole sign-off
 test: all pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole; a failing one fails the target after the rest have run
-signoff:
+signoff: $(PYTHON)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # whole circuit at typical
-system: all
+system: all $(PYTHON)
 	$(SIGNOFF) sim signoff/faite.toml system --corner tt
 
 # block benches at the crossings of the ranges, outside CI; the run's failures go into doc/crossings.md
-crossings: all
+crossings: all $(PYTHON)
 	-$(SIGNOFF) run crossings/faite_crossings.toml 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/signoff/faite_crossings build/crossings.log
 

@@ -11,24 +11,25 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from faite import arrhenius, bench  # noqa: E402
-from faite.edges import rising_crossings  # noqa: E402
+from faite import arrhenius, bench, edges  # noqa: E402
 
 TARGET_EV = 0.2
 START_CODE = 49
 TRIM_TEMPS = (0.0, 100.0)
 FIT_TEMPS = (-20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0)
 ENABLE_S = 100e-6
-PERIODS = 3
+PERIODS = 2
 
 # nominal ring frequency at the 0.2 eV tap, to size each run
 F_27C_HZ = 630.0
 # IOUT settles within 2% in under 3 ms at ss_cold and -20 C (startup bench), about half a period
-SETTLE_PERIODS = 3
+SETTLE_PERIODS = 2
 
-# The ring runs clean at a hundredth of a period, but each edge then moves by up to a step, and three
-# periods would scatter by 0.6%, beyond the settling check. A three-hundredth keeps it near 0.2%.
-STEPS_PER_PERIOD = 300
+# Time ring node n3, whose crossing of half the rail is a steady ramp, so that linear interpolation
+# places it well inside a step. fout's edges come from the Schmitt trigger and move by up to a step,
+# which at a hundredth of a period scattered three-period groups by 0.6%.
+STEPS_PER_PERIOD = 100
+NODE_FILE = "ring_node.txt"
 
 DECK = """* arrhenius run at {temp} C, tap {code}
 .include {header}
@@ -52,11 +53,6 @@ xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 * Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
-* Charge tolerance below the charge of a Schmitt node
-* At the default 10 fC a step of a hundredth of a ring period can jump the Schmitt's few-fF output
-* into its middle state and back, which fout shows as a double edge.
-.option chgtol=1e-16
-
 * clock-buffer input and wire on fout
 xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -65,9 +61,11 @@ cwire fout 0 20f
 .control
 set num_threads=1
 option temp={temp}
-save v(fout)
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xring.n3) v(xdut.xring.rail)
 tran {step} {stop} 0 {maxstep}
-wrdata {out} v(fout)
+wrdata {out} v(xdut.xring.n3) v(xdut.xring.rail)
 .endc
 .end
 """
@@ -100,25 +98,26 @@ def simulate(setup, temp_c, code):
         deck = DECK.format(temp=temp_c, code=code, header=setup["header"], netlist=setup["netlist"],
                            root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"],
                            enable=ENABLE_S, taps=taps, step=f"{1 / f / 1200:.3e}", stop=f"{stop:.4e}",
-                           maxstep=f"{1 / f / STEPS_PER_PERIOD:.3e}", out="fout.txt")
+                           maxstep=f"{1 / f / STEPS_PER_PERIOD:.3e}", out=NODE_FILE)
         (folder / "run.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise RuntimeError(f"ngspice failed at {temp_c} C, tap {code}; see {folder}/run.log")
-        data = np.loadtxt(folder / "fout.txt")
-        if data.ndim != 2 or data.shape[1] < 2:
-            raise RuntimeError(f"no fout waveform at {temp_c} C, tap {code}")
-        edges = rising_crossings(data[:, 0], data[:, 1], setup["vdd"] / 2)
-        # The first two edges come while IOUT settles, so two more than the measurement uses are asked for.
-        if edges.size >= 2 * PERIODS + 3 or attempt == 2:
-            return arrhenius.frequency(data[:, 0], data[:, 1], setup["vdd"] / 2, periods=PERIODS)
+        columns = edges.read_wave(folder / NODE_FILE)
+        time = columns["time"]
+        node = edges.wave_column(columns, "n3")
+        level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+        crossings = edges.rising_crossings(time, node, level)
+        # The first two crossings come while IOUT settles, so two more than the measurement uses are asked for.
+        if crossings.size >= 2 * PERIODS + 3 or attempt == 2:
+            return arrhenius.frequency(time, node, level, periods=PERIODS)
 
         # Run again, long enough for the ring that this run saw
-        slower = (edges[-1] - edges[-2]) * f if edges.size >= 3 else 3.0
+        slower = (crossings[-1] - crossings[-2]) * f if crossings.size >= 3 else 3.0
         f = f / max(slower, 1.5)
         stop = ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f
-        print(f"{temp_c:+.0f} C, tap {code}: {edges.size} edges, running again for {stop * 1e3:.1f} ms",
+        print(f"{temp_c:+.0f} C, tap {code}: {crossings.size} crossings, running again for {stop * 1e3:.1f} ms",
               flush=True)
 
 
