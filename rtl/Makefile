@@ -13,13 +13,16 @@ all: $(BUILD)/faite_logic.vvp
 $(BUILD)/faite_logic.vvp: $(ROOT)/rtl/faite_logic.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -DFAITE_COSIM -s faite_logic_cosim -o $@ $<
 
-# Compile and run the testbench
-$(BUILD)/tb_faite_logic.vvp: $(ROOT)/rtl/tb_faite_logic.sv $(ROOT)/rtl/faite_logic.sv | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_faite_logic -o $@ $^
+# Compile the testbenches
+$(BUILD)/tb_%.vvp: $(ROOT)/rtl/tb_%.sv $(ROOT)/rtl/faite_logic.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_$* -o $@ $^
 
-test: $(BUILD)/tb_faite_logic.vvp
-	cd $(BUILD) && $(VVP) -n $< | tee tb_faite_logic.log
-	tail -n 1 $(BUILD)/tb_faite_logic.log | grep -q ' 0 failed$$'
+# Run them and require clean figures
+test: $(BUILD)/tb_faite_logic.vvp $(BUILD)/tb_faite_reset.vvp
+	cd $(BUILD) && $(VVP) -n tb_faite_logic.vvp | tee tb_faite_logic.log
+	cd $(BUILD) && $(VVP) -n tb_faite_reset.vvp | tee tb_faite_reset.log
+	grep -qx 'failures = 0' $(BUILD)/tb_faite_logic.log
+	grep -qx 'reset_unknown_bits = 0' $(BUILD)/tb_faite_reset.log
 
 $(BUILD):
 	mkdir -p $@
