@@ -64,7 +64,7 @@ Each loop row gives the smallest margin of its cases. The servo's DC loop gain w
 
 The drawn cells have configurations of their own, which the same commit's `make test` runs. Their last runs, on the layouts of this commit, gave SIGNOFF PASS with zero DRC errors and an LVS match: pair_e0 of 0.2037, 0.2042 and 0.2015 eV, translinear_law_extracted of 0.686, 0.635 and 0.675%, and ring_constant_extracted of 170.3, 145.2 and 222.1 Hz/nA at tt, ss_cold and ff_hot. The planted layout fault (tests/faults/pair_unit_width.patch) was caught by LVS in the pair's configuration, and the planted circuit fault (tests/faults/bias_clamp_gate.patch) raised the power-down current to 667 nA in a `signoff sim` run of powerdown on a patched copy. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings.
 
-The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of the final commit was not completed here, so its wall and CPU time are not known yet; `.ci/run` prints both. The longest single runs seen were system at ff_hot (about 37 CPU-minutes), modes (about 30), system at ss_cold (about 20) and at tt (14). Added up from the runs seen, a whole run needs roughly 3 CPU-hours, close to the 3-hour budget, so a 2-core machine would need about 90 to 100 minutes (an estimate, not run).
+The logic bench (benches/logic.py) runs two Icarus testbenches. rtl/tb_faite_logic.sv drives the logic with seeded random rings, settings, clears and power-downs, plus directed saturation, window-edge and reset cases, and compares every clk cycle with a reference model of its own; with the default seed it compared 242 windows with no failure in about 141,000 clk cycles and 2.1 million ring edges. rtl/tb_faite_reset.sv resets six copies of the logic, with known inputs and with fout and clear unknown, with clk running and stopped, from power-up and in mid-run, and found no unknown output bit. The planted logic fault (tests/faults/logic_gray_shift.patch) gave 105,557 failures in a run of the bench on a patched copy. The model row, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of the final commit was not completed here, so its wall and CPU time are not known yet; `.ci/run` prints both. The longest single runs seen were system at ff_hot (about 37 CPU-minutes), modes (about 30), system at ss_cold (about 20) and at tt (14). Added up from the runs seen, a whole run needs roughly 3 CPU-hours, close to the 3-hour budget, so a 2-core machine would need about 90 to 100 minutes (an estimate, not run).
 
 ## Running
 
@@ -82,7 +82,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/faite.toml | models | every locked row, the project's own rows and two planted faults, with the pair, translinear loop and ring simulated extracted |
+| signoff/faite.toml | models | every locked row, the project's own rows and three planted faults, with the pair, translinear loop and ring simulated extracted |
 | signoff/faite_pair.toml | analog | the drawn pair: DRC, LVS and E0 of the pair alone, and the planted layout fault |
 | signoff/faite_translinear.toml | analog | the drawn translinear loop: DRC, LVS and its product law |
 | signoff/faite_ring.toml | analog | the drawn ring: DRC, LVS and its frequency per nA |
@@ -94,8 +94,8 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 |---|---|
 | analog/ | one SPICE subcircuit per cell, and faite_analog.spice, the top level that wires them |
 | layout/ | one Magic Tcl script per drawn cell, the Makefile that runs them, and the snapshot script |
-| rtl/ | faite_logic.sv, its Icarus testbench and the build for d_cosim |
-| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes) |
+| rtl/ | faite_logic.sv, its Icarus testbench and reset test, and the build for d_cosim |
+| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes, logic) |
 | faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks |
 | tests/ | pytest of the measurement code and of the window table, their cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
