@@ -27,7 +27,7 @@ The Gray count crosses from fout into clk with a 4 us max delay, datapath only, 
 
 The worst setup path is the Gray counter's own increment in the fout domain (about 14 ns against 4 us). Two runs gave the same figures.
 
-On two cores a whole run took 296 s of wall time and 477 CPU seconds on a quiet machine, and 428 s and 709 CPU seconds when others' jobs kept the load at 7 to 9. Routing takes about 85% of it. Pin access runs twice, once in global and once in detailed routing, at 100 to 150 CPU seconds each; the first four detailed-route iterations take another 170 to 270. Synthesis, floorplan, placement and the clock trees together need less than 40 CPU seconds.
+On two cores a whole run took 296 s of wall time and 477 CPU seconds on a quiet machine, and 428 s and 709 CPU seconds when others' jobs kept the load at 7 to 9. Routing takes about 85% of it. Pin access runs twice, once in global and once in detailed routing, at 100 to 150 CPU seconds each; the first four detailed-route iterations take another 170 to 270. Synthesis, floorplan, placement and the clock trees together need 35 to 60 CPU seconds.
 
 ## Floorplan
 
