@@ -60,16 +60,10 @@ cwire fout 0 20f
 Ainputs [rst_n fout pd nsel1 nsel0 wsel2 wsel1 wsel0 clear]
 + [d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear] to_digital
 
-* The 32.768 kHz clock drives only the logic. A digital oscillator leaves the analog solver free
-* of the four breakpoints a cycle that a pulse source would put on every step.
-vclk_control clk_control 0 0
-Aclock clk_control d_clk clock
-.model clock d_osc(cntl_array=[-1 1] freq_array=[32768 32768] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
 .model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 
-* Logic under test
-Alogic [d_clk d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear]
+* Logic under test, with the 32.768 kHz clock inside its own simulation
+Alogic [d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear]
 + [
 + d_acc63 d_acc62 d_acc61 d_acc60 d_acc59 d_acc58 d_acc57 d_acc56 d_acc55 d_acc54 d_acc53 d_acc52
 + d_acc51 d_acc50 d_acc49 d_acc48 d_acc47 d_acc46 d_acc45 d_acc44 d_acc43 d_acc42 d_acc41 d_acc40
@@ -91,7 +85,7 @@ tran {step} {stop} 0 {maxstep}
 wrdata {node} v(xdut.xring.n3) v(xdut.xring.rail)
 
 * Leave the record for the accumulator check
-eprvcd d_clk d_fout d_done d_acc0 d_acc1 d_acc2 d_acc3 d_acc4 d_acc5 d_acc6 d_acc7 d_acc8 d_acc9 d_acc10 d_acc11 d_acc12 d_acc13 d_acc14 d_acc15 d_acc16 d_acc17 d_acc18 d_acc19 d_acc20 d_acc21 d_acc22 d_acc23 d_acc24 d_acc25 d_acc26 d_acc27 d_acc28 d_acc29 d_acc30 d_acc31 d_acc32 d_acc33 d_acc34 d_acc35 d_acc36 d_acc37 d_acc38 d_acc39 d_acc40 d_acc41 d_acc42 d_acc43 d_acc44 d_acc45 d_acc46 d_acc47 d_acc48 d_acc49 d_acc50 d_acc51 d_acc52 d_acc53 d_acc54 d_acc55 d_acc56 d_acc57 d_acc58 d_acc59 d_acc60 d_acc61 d_acc62 d_acc63 d_nsel0 d_nsel1 d_wsel0 d_wsel1 d_wsel2 d_clear > {vcd}
+eprvcd d_fout d_done d_acc0 d_acc1 d_acc2 d_acc3 d_acc4 d_acc5 d_acc6 d_acc7 d_acc8 d_acc9 d_acc10 d_acc11 d_acc12 d_acc13 d_acc14 d_acc15 d_acc16 d_acc17 d_acc18 d_acc19 d_acc20 d_acc21 d_acc22 d_acc23 d_acc24 d_acc25 d_acc26 d_acc27 d_acc28 d_acc29 d_acc30 d_acc31 d_acc32 d_acc33 d_acc34 d_acc35 d_acc36 d_acc37 d_acc38 d_acc39 d_acc40 d_acc41 d_acc42 d_acc43 d_acc44 d_acc45 d_acc46 d_acc47 d_acc48 d_acc49 d_acc50 d_acc51 d_acc52 d_acc53 d_acc54 d_acc55 d_acc56 d_acc57 d_acc58 d_acc59 d_acc60 d_acc61 d_acc62 d_acc63 d_nsel0 d_nsel1 d_wsel0 d_wsel1 d_wsel2 d_clear > {vcd}
 .endc
 .end
 """
@@ -138,8 +132,11 @@ def simulate(setup, name, pins, stop, target_hz):
     if result.returncode != 0:
         sys.exit(f"{name}: ngspice failed; see {folder}/{name}.log")
     try:
-        measured = edges.measure_vcd(folder / edges.VCD_FILE, setup["vdd"], node_path=folder / NODE_FILE)
+        clock = edges.clock_trace(edges.CLK_HALF_PERIOD_S, stop)
+        measured = edges.measure_vcd(folder / edges.VCD_FILE, setup["vdd"], node_path=folder / NODE_FILE,
+                                     clock=clock)
         traces = edges.read_vcd(folder / edges.VCD_FILE)
+        traces["d_clk"] = clock
     except edges.MeasurementError as error:
         sys.exit(f"{name}: {error}")
     for window in measured.checked:

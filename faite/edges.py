@@ -42,6 +42,9 @@ ACC_BITS = 64
 WAVE_FILE = "logic_wave.txt"
 VCD_FILE = "logic.vcd"
 
+# half period of the clock inside the cosimulated logic, to its 1 ps precision
+CLK_HALF_PERIOD_S = 15258.789e-9
+
 
 class MeasurementError(ValueError):
     """The record can't give a trustworthy figure."""
@@ -401,6 +404,14 @@ def step_wave(trace, times, vdd):
     return np.array(values, dtype=float) * vdd
 
 
+def clock_trace(half_period, stop):
+    """A clock that starts low at time 0 and toggles every half_period until stop."""
+    if not half_period > 0 or not stop > half_period:
+        raise MeasurementError(f"no clock of half period {half_period} s up to {stop} s")
+    count = int(np.floor(stop / half_period)) + 1
+    return Trace(np.arange(count) * half_period, [k % 2 for k in range(count)])
+
+
 def node_reference(node_path, fout_edges):
     """Reference ring edges from a wrdata record of ring node n3 and the ring's rail."""
     columns = read_wave(node_path)
@@ -409,17 +420,19 @@ def node_reference(node_path, fout_edges):
     return claimed_edges(node_edges, fout_edges)
 
 
-def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES, node_path=None):
+def measure_vcd(vcd_path, vdd, latency=LATENCY_CYCLES, node_path=None, clock=None):
     """measure() on an eprvcd dump, with clk, fout and window_done as the logic saw them.
 
-    The VCD must hold d_clk, d_fout and d_done besides the buses that measure_files reads.
+    The VCD must hold d_fout and d_done besides the buses that measure_files reads,
+    and d_clk unless clock, a Trace of the clock that the logic ran on, is given.
     Each change is sampled just before and at its time, so every edge crosses vdd/2 at its event.
     With node_path, a wrdata record of ring node n3 and the rail, the ring edges
     are counted from n3 (node_reference), so that an extra or missing fout edge
     shows up as an accumulator error.
     """
     traces = read_vcd(vcd_path)
-    signals = [named_trace(traces, stem) for stem in ("d_clk", "d_fout", "d_done")]
+    signals = [clock if clock is not None else named_trace(traces, "d_clk")]
+    signals += [named_trace(traces, stem) for stem in ("d_fout", "d_done")]
     changes = np.unique(np.concatenate([trace.times for trace in signals]))
     start = max(trace.times[0] for trace in signals)
     changes = changes[changes > start]

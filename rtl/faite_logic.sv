@@ -209,8 +209,10 @@ endmodule
 `ifdef FAITE_COSIM
 // The Icarus shim of ngspice's d_cosim carries only the low 32 bits of a
 // port, so the cosimulation top splits acc into two words.
+// The 32.768 kHz reference clock runs inside the logic's own simulation. Driven
+// from the analog side, each of its edges would cut the analog solver's step,
+// which took three quarters of a whole-circuit run's time points.
 module faite_logic_cosim (
-    input  logic        clk,
     input  logic        rst_n,
     input  logic        fout,
     input  logic        pd,
@@ -223,6 +225,12 @@ module faite_logic_cosim (
     output logic        window_done,
     output logic        overflow
 );
+
+  localparam realtime CLK_HALF_PERIOD = 15258.789ns;
+
+  logic clk = 1'b0;
+
+  always #(CLK_HALF_PERIOD) clk = ~clk;
 
   faite_logic core (
       .clk, .rst_n, .fout, .pd, .n_select, .window_select, .clear,

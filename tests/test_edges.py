@@ -303,6 +303,33 @@ def test_vcd_alone_needs_the_clock(tmp_path):
         edges.measure_vcd(vcd, VDD)
 
 
+def test_vcd_with_the_logic_clock(tmp_path):
+    print("Known answer with the clock given apart from the dump")
+    record = Record(REGULAR, 2)
+    write_digital_vcd(record, tmp_path)
+    vcd = tmp_path / edges.VCD_FILE
+    vcd.write_text(vcd.read_text().replace(" d_clk $end", " d_other $end"))
+    rises = clk_time(np.arange(FIRST_EDGE + CYCLES * len(REGULAR) + LATENCY_CYCLES + 40))
+    times = np.sort(np.concatenate([[0.0], rises, rises + PERIOD / 2]))
+    clock = Trace(times, [0] + [1, 0] * rises.size)
+    result = edges.measure_vcd(vcd, VDD, clock=clock)
+    assert [window.edges for window in result.windows] == record.counts
+    assert result.error_pct == 0.0
+
+
+def test_clock_trace_known_answer():
+    clock = edges.clock_trace(0.5e-6, 3.2e-6)
+    assert np.allclose(clock.times, [0, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6])
+    assert clock.values == [0, 1, 0, 1, 0, 1, 0]
+    assert clock.at([0.75e-6, 1.25e-6]) == [1, 0]
+
+
+@pytest.mark.parametrize("half_period, stop", [(0.0, 1e-3), (-1e-6, 1e-3), (1e-3, 1e-3)])
+def test_clock_trace_needs_a_period_inside_the_run(half_period, stop):
+    with pytest.raises(MeasurementError):
+        edges.clock_trace(half_period, stop)
+
+
 @pytest.mark.parametrize("power", [1, 2])
 def test_reference_edges_show_a_double_fout_edge(power):
     print(f"A fout edge that the ring node did not cause, at n = {power}")

@@ -58,11 +58,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Whole-circuit runs took 15 to 40 minutes.** A pulse clock at 32.768 kHz puts four breakpoints a cycle on the analog solver, which was half of the 14,000 steps per 10 ms of a system run, and the old output stage needed a step of a thousandth of a ring period. The clock now comes from a digital oscillator that drives only the logic, the ring runs near 384 Hz on windows of 2048 cycles, and the step is a hundredth of a ring period.
 
+**The clock's edges cut every analog step.** In 40 ms of the system run at ff_hot, the solver took 14,587 time points with the 32.768 kHz clock from a digital oscillator, and 3,213 with the oscillator taken out, because every clock edge is an event that ends an analog step, after which the step restarts small. The clock now runs inside the logic's Icarus simulation (faite_logic_cosim), which d_cosim advances to each analog time point, so only the logic's outputs end a step. The benches take the clock's edges from its half period, 15258.789 ns, to the 1 ps precision of the logic's simulation.
+
 **A device probe found nothing on the drawn translinear loop.** startup read IOUT as the drain current of XM4C by its instance name, which extraction renumbers, so the crossings run of 2026-12-23 gave no start-up figure at any of its six corners. startup is now a command bench that copies the top level with the ring's iout terminal on a net of its own and reads IOUT from a zero-volt source between the two nets.
 
 **The drawn ring left a window short of edges at ss_cold.** The system bench chose its tap from a model of the schematic ring at tt, so on the drawn ring, about 8% slower, one window at ss_cold held 19 ring edges, below the 20 that the accumulator check asks for, and at ff_hot the ring ran about three times faster than aimed and the run took over 35 CPU-minutes. The tap is now chosen with a factor for each process (0.92 at tt, 0.8 at ss, 2.7 at ff) and an aim of 28 edges a window.
 
 **The Icarus shim reports time reversals.** In the system run at tt on the schematics of 2026-12-23, ngspice printed six lines of "time reversal in Icarus Shim VPI", each within 10 us after a window_done, where the analog solver took back a step after the logic had moved on. The accumulator matched the ring-node count exactly in that run (0%), so the logic's state was not disturbed there, but the shim cannot undo a step, and the bench's accumulator check is what stands guard. No fix is in place.
+
+**Arrhenius runs timed fout at a three-hundredth of a period.** fout's edges come from the Schmitt trigger, which at a coarser step places each edge only to within a step, so the bench ran at a three-hundredth of a ring period over eleven periods and a whole sign-off spent most of its CPU time there. Ring node n3 ramps steadily through half the rail, and linear interpolation places its crossing well inside a step. In a run at 100 C on the extracted cells, its periods agreed to 0.02% at a hundredth of a period, against 1% for fout, and the period was 0.3% longer than at a three-hundredth. That error follows the step, which is the same fraction of a period at every temperature, so it leaves the fit's slope nearly alone. The bench now times n3 at a hundredth of a period over two groups of two periods, with the default charge tolerance, because it counts no fout edge. At tt the trim and fit gave 0.0012 eV and a deviation of 0.0158 in 5.2 CPU-minutes, against 0.00128 eV and 0.0167 before (the `signoff sim` run of 2026-12-23 at 09:31 UTC).
 
 ## Logic
 
