@@ -1,0 +1,1 @@
+"""FAITE analog chain model."""
