@@ -310,12 +310,15 @@ def scalars(path):
 
 
 def resistor_share(totals):
-    """Share of the integrated output noise power that the resistors of the chain make."""
+    """Share of the integrated output noise power that the chain's resistors make, which must not be nil."""
     total = totals.get("onoise_total")
     if not total or total <= 0:
         raise edges.MeasurementError("the noise totals hold no positive onoise_total")
     parts = [value for name, value in totals.items() if re.fullmatch(r"onoise_total_r\..*\.r(body|head)", name)]
-    return len(parts), sum(value ** 2 for value in parts) / total ** 2
+    share = sum(value ** 2 for value in parts) / total ** 2
+    if not parts or not share > 0:
+        raise edges.MeasurementError("the poly resistors make no noise in .noise")
+    return share
 
 
 def without_instance(text, cell, instance):
@@ -527,9 +530,7 @@ def print_noise(model, noise_jobs):
           f"carried through the model's df/dIOUT into the count of a {WINDOW_S * 1e3:.0f} ms window")
     for temp, job in noise_jobs.items():
         iout, freq, density, totals = job.result()
-        count, share = resistor_share(totals)
-        if count == 0 or not share > 0:
-            raise edges.MeasurementError(f"the poly resistors make no noise at {temp:+.0f} C")
+        share = resistor_share(totals)
         rms = fm.count_noise_rms(freq, density, fm.sensitivity(model, temp, iout), WINDOW_S, *NOISE_BAND_HZ)
         print(f"count_noise_rms_{label(temp)} = {rms:.4g}")
         print(f"count_window_{label(temp)} = {model.frequency_at(temp, iout) * WINDOW_S:.5g}")

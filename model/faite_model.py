@@ -3,7 +3,7 @@
 import dataclasses
 
 import numpy as np
-from scipy.interpolate import CubicSpline, RegularGridInterpolator
+from scipy.interpolate import CubicSpline
 
 from faite.arrhenius import BOLTZMANN_EV, CODES, KELVIN, arrhenius_fit, tap_volts_units, two_point_e0
 
@@ -146,8 +146,8 @@ class Ring:
     constants: np.ndarray
 
     def __post_init__(self):
-        self._grid = RegularGridInterpolator((self.temps_c, np.log(self.ratios)), self.constants,
-                                             method="cubic", bounds_error=True)
+        self._ln_ratios = np.log(self.ratios)
+        self._rows = [CubicSpline(self._ln_ratios, row) for row in self.constants]
 
     def centre(self, temp_c):
         # Interpolate ln of the centre linearly in 1/kT, as an Arrhenius current runs
@@ -155,12 +155,14 @@ class Ring:
         return float(np.exp(np.interp(-1.0 / thermal_volts(temp_c), -x, np.log(self.centres))))
 
     def constant(self, temp_c, iout):
-        ratio = iout / self.centre(temp_c)
-        try:
-            return float(self._grid([[temp_c, np.log(ratio)]])[0])
-        except ValueError:
+        """c at one temperature and current: a spline in ln current at each run's temperature, then one in T."""
+        ln_ratio = np.log(iout / self.centre(temp_c))
+        inside = self.temps_c[0] <= temp_c <= self.temps_c[-1]
+        inside &= self._ln_ratios[0] - 1e-9 <= ln_ratio <= self._ln_ratios[-1] + 1e-9
+        if not inside:
             raise ModelError(f"the ring constant is asked at {temp_c} C and {iout * 1e9:.4g} nA, "
-                             f"outside the ring runs") from None
+                             f"outside the ring runs")
+        return float(CubicSpline(self.temps_c, [row(ln_ratio) for row in self._rows])(temp_c))
 
 
 def fit_ring(temps_c, centres, ratios, frequencies):
