@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Synthetic records for the ring-edge and loop-gain tests
+"""Synthetic records for the ring-edge, loop-gain and model tests
 
 netlist_regulator.spice beside them is written by hand.
 """
@@ -62,6 +62,55 @@ def injection_ratios(gain, output_ohms, load_ohms):
     return voltage_ratio, current_ratio
 
 
+def write_text(name, text, what):
+    (HERE / name).write_text(text)
+    print(f"generate: {name}, {what} ({NOTE})")
+
+
+def chain_sweeps():
+    """DC chain sweeps at taps 41 and 57 with K = 20, n = 1.38 + 0.0002 T, 40 pA of leakage and a gain of 1.05.
+
+    iref/ID1 of the translinear inputs is 0.998, so IOUT = 1.05 * 0.998 * ID2.
+    """
+    temps = np.arange(-20.0, 101.0, 10.0)
+    vt = 8.617333262e-5 * (temps + 273.15)
+    n = 1.38 + 2e-4 * temps
+    i1 = 5.1e-7 * (1 + 1e-4 * temps)
+    leakage = 4e-11 * np.exp(0.01 * (temps - 27.0))
+    id1 = np.full(temps.size, 1.4e-8)
+    for code in (41, 57):
+        dv = 0.6 * (25 + code) / 150
+        id2 = 20.0 * i1 * np.exp(-dv / (n * vt)) + leakage
+        write_wave(f"model_chain_c{code}.txt", {"temp-sweep": temps, "i(vi1)": i1, "i(vid2)": id2, "i(vid1)": id1,
+                                                "i(viref)": 0.998 * id1, "i(vmeas)": 1.05 * 0.998 * id2,
+                                                "dv": np.full(temps.size, dv)})
+    write_wave("model_leakage.txt", {"temp-sweep": temps, "i(vid2)": leakage})
+    text = (HERE / "model_chain_c57.txt").read_text().split("\n")
+    text[5] = text[5].replace("e", "x", 1)
+    write_text("model_chain_garbled.txt", "\n".join(text), "a number made unreadable")
+
+
+def noise_records():
+    """A white spectrum of 1 pA/rtHz from 10 uHz to 10 kHz, and noise totals with and without resistors.
+
+    The totals hold 3 fA from each of two resistor parts and 4 fA from a transistor, so the
+    resistors carry 18/34 of the 5.831 fA total's power.
+    """
+    freq = np.logspace(-5, 4, 91)
+    write_wave("model_noise_white.txt", {"frequency": freq, "onoise_spectrum": np.full(freq.size, 1e-12)})
+    total = np.sqrt(2 * 3e-15 ** 2 + 4e-15 ** 2)
+    lines = [f"onoise_total = {total:.6e}",
+             "onoise_total_r.xdut.xladder.xro0.rbody = 3.000000e-15",
+             "onoise_total_r.xdut.xladder.xro0.rbody_thermal = 3.000000e-15",
+             "onoise_total_r.xdut.xladder.xro0.rhead = 3.000000e-15",
+             "onoise_total.m.xdut.xtl.x2.msky130_fd_pr__nfet_01v8 = 4.000000e-15"]
+    write_text("model_noise_total.txt", "\n".join(lines) + "\n", "resistors 18/34 of the power")
+    kept = [line for line in lines if not line.startswith("onoise_total_r.")]
+    write_text("model_noise_total_no_resistors.txt", "\n".join(kept) + "\n", "no resistor makes noise")
+    write_text("model_noise_total_garbled.txt", "\n".join(lines).replace("4.000000e-15", "4.0000x0e-15") + "\n",
+               "a number made unreadable")
+
+
 def main():
     # Write the ring records
     write_wave("ring_clean.txt", ring())
@@ -86,6 +135,10 @@ def main():
     text[40] = text[40].replace("e", "x", 1)
     (HERE / "loop_garbled.txt").write_text("\n".join(text))
     print(f"generate: loop_garbled.txt, a number made unreadable ({NOTE})")
+
+    # Write the model records
+    chain_sweeps()
+    noise_records()
 
 
 if __name__ == "__main__":
