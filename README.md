@@ -59,12 +59,17 @@ The figures below come from a run of `.ci/run` in a fresh clone of commit e40b23
 | follower_loop_phase_margin, degrees (the project's own) | at least 55 | 61.4 | 69.1 | 75.3 |
 | ring_supply_low_current, 3.5 nA (the project's own) | 0.99 to 1.01 | 1.00042 | 1.00020 | 0.99894 |
 | ring_supply_high_current, 167 nA (the project's own) | 0.99 to 1.01 | 1.00015 | 1.00042 | 0.99937 |
+| model_frequency, %, model against the whole macro | at most 3 (tt) | 0.370 (tap 49, -20 to 100 C) | 0.378 (tap 48, -20 C alone) | 0.407 (tap 49, 100 C alone) |
+| e0_untrimmed, eV, tap 49 on the model, stretch | at most 0.02 | 0.0111 | 0.0146 | 0.0135 |
+| pair_k, the model's K at 27 C (the project's own) | 21.2 to 25 | 22.88 | 21.83 | 23.91 |
 
 Each loop row gives the smallest margin of its cases. The servo's DC loop gain was 93.2, 92.9 and 88.0 dB at the 0.2 eV tap and 77.4, 77.0 and 78.3 dB at tap 0 (tt, ss_cold, ff_hot), where the positive path through the pair had a gain G of 0.84, 0.83 and 0.75, so the drop between the two taps is the factor 1 - G that a cut at the inverting input would not show. The ladder loop's DC gain was 60.5 dB at every corner. The start-up figure is the last time at which IOUT, averaged over one ring period, lay more than 2% from its settled value, so it is never shorter than one ring period (9.2 ms at ss_cold).
 
+The model rows come from `signoff sim` runs of the model bench on the final commit. The bench fits the model (model/faite_model.py) to DC sweeps of the chain with the ring replaced by its input diode, to the extracted pair alone with MB off for the leakage, and to the extracted ring alone with a bench current at iout, trims it at 0 and 100 C, and compares it with the whole macro at the trimmed tap: at seven temperatures at tt and at the corner's own temperature elsewhere. It took 9.9, 4.1 and 4.0 CPU-minutes at tt, ss_cold and ff_hot, as its cpu_minutes figure gives. The model's trim agreed with the arrhenius bench's (taps 49, 48 and 49), and at tt the model's fitted E0 was 0.19873 eV against 0.19871 eV from the whole macro. The untrimmed E0 draws the model's n, dV offset, current factor and translinear gain from the spreads of eight mismatch seeds of the chain, in which the ladder's current, and with it every dV, moved by up to 3%, which the fit takes as a shift of n (2.1%, one sigma). Its estimate of the count noise from .noise of IOUT, from 10 uHz to 10 kHz, was 0.31 counts rms in a 500 ms window of 69 counts at -20 C and 4.0 in 1278 at 100 C (tt); the poly resistors carried 0.2 to 0.3% of the noise power. K lies above sixteen because MB's drain sits higher than MA's. The planted model fault (tests/faults/pair_mb_fifteen.patch, fifteen MB units in the pair's schematic and layout) lowered pair_k to 20.51 at ss_cold, below its row, in a `signoff sim` run of model on a patched copy, and to 22.46 at ff_hot, inside it.
+
 The drawn cells have configurations of their own, which the same commit's `make test` runs. Their last runs, on the layouts of this commit, gave SIGNOFF PASS with zero DRC errors and an LVS match: pair_e0 of 0.2037, 0.2042 and 0.2015 eV, translinear_law_extracted of 0.686, 0.635 and 0.675%, and ring_constant_extracted of 170.3, 145.2 and 222.1 Hz/nA at tt, ss_cold and ff_hot. The planted layout fault (tests/faults/pair_unit_width.patch) was caught by LVS in the pair's configuration, and the planted circuit fault (tests/faults/bias_clamp_gate.patch) raised the power-down current to 667 nA in a `signoff sim` run of powerdown on a patched copy. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings.
 
-The model row, the logic bench and reset rows, the flow rows and the stretch row are not built yet and are listed in signoff/pending. A whole `.ci/run` of the final commit was not completed here, so its wall and CPU time are not known yet; `.ci/run` prints both. The longest single runs seen were system at ff_hot (about 37 CPU-minutes), modes (about 30), system at ss_cold (about 20) and at tt (14). Added up from the runs seen, a whole run needs roughly 3 CPU-hours, close to the 3-hour budget, so a 2-core machine would need about 90 to 100 minutes (an estimate, not run).
+The logic bench and reset rows and the flow rows are not built yet and are listed in signoff/pending. A whole `.ci/run` of the final commit was not completed here, so its wall and CPU time are not known yet; `.ci/run` prints both. The longest single runs seen were system at ff_hot (about 37 CPU-minutes), modes (about 30), system at ss_cold (about 20) and at tt (14). Added up from the runs seen, a whole run needs roughly 3 CPU-hours, close to the 3-hour budget, so a 2-core machine would need about 90 to 100 minutes (an estimate, not run). The model bench adds about 18 CPU-minutes over the three corners, and its planted fault, which reruns it at every corner, as much again; neither is in that estimate.
 
 ## Running
 
@@ -82,7 +87,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/faite.toml | models | every locked row, the project's own rows and two planted faults, with the pair, translinear loop and ring simulated extracted |
+| signoff/faite.toml | models | every locked row, the project's own rows and three planted faults, with the pair, translinear loop and ring simulated extracted |
 | signoff/faite_pair.toml | analog | the drawn pair: DRC, LVS and E0 of the pair alone, and the planted layout fault |
 | signoff/faite_translinear.toml | analog | the drawn translinear loop: DRC, LVS and its product law |
 | signoff/faite_ring.toml | analog | the drawn ring: DRC, LVS and its frequency per nA |
@@ -95,7 +100,8 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 | analog/ | one SPICE subcircuit per cell, and faite_analog.spice, the top level that wires them |
 | layout/ | one Magic Tcl script per drawn cell, the Makefile that runs them, and the snapshot script |
 | rtl/ | faite_logic.sv, its Icarus testbench and the build for d_cosim |
-| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes) |
+| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes, model) |
+| model/ | the model of the analog chain that the model bench fits and checks |
 | faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks |
 | tests/ | pytest of the measurement code and of the window table, their cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
