@@ -575,8 +575,27 @@ def report(runs, pool, check_temps):
     print_comparison(model, code, e0_two_point, expected, macro_jobs)
 
 
+def report_pair(runs, pool):
+    """The pair's parameters alone, from the DC chain and the leakage run, for a short fault run."""
+    vref = runs.setup["vref"]
+    print(f"model: DC chain at taps {FIT_CODES}, {SWEEP_C[0]:+.0f} to {SWEEP_C[1]:+.0f} C, and the pair's leakage",
+          flush=True)
+    chain_job = pool.submit(runs.chain, "chain", FIT_CODES, SWEEP_C)
+    leakage_job = pool.submit(runs.leakage)
+    tables = chain_job.result()
+    _, leakage = leakage_job.result()
+    pair, translinear = fit_chain(tables, leakage, vref)
+    print("model: parameters fitted to DC runs of the schematic chain with the extracted pair and translinear loop")
+    print(f"pair_k = {pair.at(27.0)[1]:.5g}")
+    for temp in (-20.0, 27.0, 100.0):
+        print(f"pair_n_{label(temp)} = {pair.at(temp)[0]:.5g}")
+
+
 def main():
     setup = bench.corner("model")
+    parts = sys.argv[1:]
+    if parts not in ([], ["pair"]):
+        sys.exit(f"model: unknown arguments {' '.join(parts)}; give none, or pair")
     try:
         typical = os.environ["SIGNOFF_CORNER"] == TYPICAL
         check_temps = fm.FIT_TEMPS if typical else (float(os.environ["SIGNOFF_TEMP"]),)
@@ -584,7 +603,10 @@ def main():
         sys.exit(f"model: the corner's name or temperature is missing or garbled: {error}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         try:
-            report(Runs(setup), pool, check_temps)
+            if parts:
+                report_pair(Runs(setup), pool)
+            else:
+                report(Runs(setup), pool, check_temps)
         except (fm.ModelError, edges.MeasurementError, netlist.NetlistError, SimulationError,
                 arrhenius.NotSettled) as error:
             pool.shutdown(cancel_futures=True)

@@ -51,11 +51,6 @@ cwire fout 0 20f
 * Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
 
-* Charge tolerance below the charge of a Schmitt node
-* At the default 10 fC a step of a hundredth of a ring period can jump the Schmitt's few-fF output
-* into its middle state and back, which fout shows as a double edge.
-.option chgtol=1e-16
-
 * Bridge the pins into the logic
 Ainputs [rst_n fout pd nsel1 nsel0 wsel2 wsel1 wsel0 clear]
 + [d_rst_n d_fout d_pd d_nsel1 d_nsel0 d_wsel2 d_wsel1 d_wsel0 d_clear] to_digital

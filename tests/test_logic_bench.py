@@ -1,13 +1,17 @@
 """Figures of the logic bench"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import logic  # noqa: E402
-from logic import BenchError, parse_figures  # noqa: E402
+# Load the bench by its path, because benches/ on sys.path would hide the model package
+_SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parents[1] / "benches/logic.py")
+logic = importlib.util.module_from_spec(_SPEC)
+sys.modules["logic_bench"] = logic
+_SPEC.loader.exec_module(logic)
+BenchError, parse_figures = logic.BenchError, logic.parse_figures
 
 NAMES = ("failures", "windows_checked")
 CLEAN = [

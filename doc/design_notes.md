@@ -60,6 +60,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The clock's edges cut every analog step.** In 40 ms of the system run at ff_hot, the solver took 14,587 time points with the 32.768 kHz clock from a digital oscillator, and 3,213 with the oscillator taken out, because every clock edge is an event that ends an analog step, after which the step restarts small. The clock now runs inside the logic's Icarus simulation (faite_logic_cosim), which d_cosim advances to each analog time point, so only the logic's outputs end a step. The benches take the clock's edges from its half period, 15258.789 ns, to the 1 ps precision of the logic's simulation.
 
+**The charge tolerance cost the whole-circuit runs 15%.** With the clock inside the logic, the system run at tt took 889 CPU-seconds with `chgtol=1e-16` and 768 without, and both gave 0% with 27 edges or more a window (`signoff sim` runs of 2026-12-23 near 10:20 UTC). At ff_hot, with the digital oscillator still in place, the run without it also gave 0%. system and modes now run at the default, because their reference count from ring node n3 shows a double fout edge as an accumulator error. The ring benches, which hold the single-edge rows, keep it.
+
 **A device probe found nothing on the drawn translinear loop.** startup read IOUT as the drain current of XM4C by its instance name, which extraction renumbers, so the crossings run of 2026-12-23 gave no start-up figure at any of its six corners. startup is now a command bench that copies the top level with the ring's iout terminal on a net of its own and reads IOUT from a zero-volt source between the two nets.
 
 **The drawn ring left a window short of edges at ss_cold.** The system bench chose its tap from a model of the schematic ring at tt, so on the drawn ring, about 8% slower, one window at ss_cold held 19 ring edges, below the 20 that the accumulator check asks for, and at ff_hot the ring ran about three times faster than aimed and the run took over 35 CPU-minutes. The tap is now chosen with a factor for each process (0.92 at tt, 0.8 at ss, 2.7 at ff) and an aim of 28 edges a window.
