@@ -32,3 +32,19 @@ A day at 100 C must leave acc below 2^64, and each count must stay below 65535. 
 | 0.2 eV (tap 49) | 3.405 kHz | 4 | 7 | 500 ms | 1,703 | 1.5e18 |
 
 Tap 0 gives the fastest ring of any setting, so its rows bound every setting below 0.2 eV. The frequencies come from the sign-off run of commit b2866ac on the schematic ring, from the power bench at ff_hot (tap 0, fout_khz) and the arrhenius bench at ff_hot (f_hz_100 after the trim). The drawn ring runs about 8% slower than that schematic (ring_constant_extracted in the ring's own configuration), so the table errs on the safe side. The ring bench now holds a single fout edge up to 1 uA at 100 C, about 170 kHz on the schematic.
+
+## Count noise
+
+The count of a window varies from window to window with the noise of IOUT. The figures below are an estimate from `.noise` of IOUT on the schematic chain with the extracted pair and translinear loop, the ring replaced by its input diode, from 10 uHz to 10 kHz, carried through the model's df/dIOUT into the count of a 500 ms window at the 0.2 eV tap. They leave out the ring's own jitter. They come from `signoff sim` runs of the model bench of 2026-12-23 (model/faite_model.py, fitted at each corner), in which the poly resistors carried 0.15 to 0.35% of the noise power of IOUT.
+
+| corner | -20 C, counts rms | 100 C, counts rms |
+|---|---|---|
+| tt | 0.31 in 69 | 4.0 in 1278 |
+| ss_cold | 0.28 | 3.7 |
+| ff_hot | 0.38 | 4.7 |
+
+Flicker noise dominates, so the figure depends on the lowest frequency taken, here about once a day.
+
+## Not yet given here
+
+The tap range and step over every tap at each corner, ln f at 1 C steps, and the day's stress error against the ideal Arrhenius integral are records of the model that have no make target yet, and the curves are not drawn yet. signoff/pending lists them.
