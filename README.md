@@ -81,7 +81,7 @@ What stays open is in signoff/pending: the model's long records, the plots and t
 
 ## Running
 
-You need the tool `signoff`, the project's sign-off, which the machine image provides. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending). The project also uses ngspice 45 with its d_cosim code model, Icarus Verilog, Magic and Netgen (which signoff runs for DRC, extraction and LVS, with KLayout), Python 3 with numpy, scipy and pytest from PyPI, and the SKY130 PDK under `$PDK_ROOT`.
+You need the tool `signoff`, the project's sign-off, which the machine image provides. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending). The project also uses ngspice 45 with its d_cosim code model, Icarus Verilog, Magic and Netgen (which signoff runs for DRC, extraction and LVS, with KLayout), Python 3 with numpy, scipy and pytest from PyPI, the OpenROAD flow scripts under `$FLOW_HOME` for the logic's flow, and the SKY130 PDK under `$PDK_ROOT`. Both commands below create the project's Python environment in build/venv when it is missing.
 
 Build the logic and the layouts, and run the whole circuit at typical:
 
@@ -95,7 +95,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/faite.toml | models | every locked row, the project's own rows and three planted faults, with the pair, translinear loop and ring simulated extracted |
+| signoff/faite.toml | models | every locked row, the project's own rows and five planted faults, with the pair, translinear loop and ring simulated extracted |
 | signoff/faite_pair.toml | analog | the drawn pair: DRC, LVS and E0 of the pair alone, and the planted layout fault |
 | signoff/faite_translinear.toml | analog | the drawn translinear loop: DRC, LVS and its product law |
 | signoff/faite_ring.toml | analog | the drawn ring: DRC, LVS and its frequency per nA |
@@ -110,6 +110,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 | rtl/ | faite_logic.sv, its Icarus testbench and reset test, and the build for d_cosim |
 | benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes, logic, model) |
 | model/ | the model of the analog chain that the model bench fits and checks |
+| flow/ | the OpenROAD flow of the logic: its configuration, constraints and the script that the flow bench runs |
 | faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks |
 | tests/ | pytest of the measurement code and of the window table, their cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
