@@ -10,7 +10,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout snapshots test pytest signoff system logic crossings venv clean
+.PHONY: all rtl layout snapshots test pytest signoff system logic crossings records venv clean
 
 all: rtl layout
 
@@ -51,6 +51,16 @@ system: all $(PYTHON)
 crossings: all $(PYTHON)
 	-$(SIGNOFF) run crossings/faite_crossings.toml 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/signoff/faite_crossings build/crossings.log
+
+# long records on the model fitted at each corner, written into doc/model_records.md, outside CI
+RECORD_CORNERS := tt ss_cold ff_hot
+records: all $(PYTHON)
+	for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim signoff/faite.toml model --corner $$corner --samples 0 --out build/records_$$corner \
+	    > build/records_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) model/records.py $(foreach corner,$(RECORD_CORNERS),build/records_$(corner)/spec/model/$(corner)) \
+	  > doc/model_records.md
 
 # logic testbench in Icarus
 logic:

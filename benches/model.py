@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -22,6 +23,7 @@ WORKERS = 2
 SWEEP_C = (-20.0, 100.0, 10.0)
 FIT_CODES = (41, 57)
 CHECK_CODE = fm.DEFAULT_CODE
+MODEL_FILE = "model.pickle"
 
 # Ring alone: currents spread about the chain's IOUT at the default tap
 RING_TEMPS = (-20.0, 10.0, 40.0, 70.0, 100.0)
@@ -560,6 +562,10 @@ def print_comparison(model, code, e0_two_point, expected, macro_jobs):
 def report(runs, pool, check_temps):
     vref = runs.setup["vref"]
     model, tables, mismatch_jobs = fit_model(runs, pool, vref)
+
+    # Leave the fitted model in the run folder for the long records (model/records.py)
+    with open(Path(runs.setup["folder"]) / MODEL_FILE, "wb") as stream:
+        pickle.dump(model, stream)
 
     # Trim on the model, then simulate the noise and the whole macro at the trimmed tap
     code, e0_two_point = fm.trim(model)
