@@ -75,3 +75,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The Icarus bridge carries 32 bits a port.** acc read as 784 times 2^32 in the first cosimulation. The d_cosim build wraps faite_logic in faite_logic_cosim, which splits acc into two 32-bit halves.
 
 **A `>` in an ngspice control line is a redirection.** A bit loop that compared with `>` wrote a stray file and read zero. Comparisons use `gt`.
+
+## Model
+
+**One band of K could not catch fifteen MB units at every corner.** The model's K at 27 C was 22.88, 21.83 and 23.91 at tt, ss_cold and ff_hot, because MB's drain level, and with it DIBL, follows the corner. Fifteen units lower K by a sixteenth, to 21.49, 20.51 and 22.46, which a single band of 21.2 to 25 caught at ss_cold only. Each corner now has a row of its own that holds K within 4% of that corner's value, and the fault is planted once for each of them.
+
+**The model fault reran the whole model bench.** A fault reruns its row's bench at every corner, and the model bench took about 18 CPU-minutes over the three. The rows on K now come from model_pair, the same bench given the argument pair, which fits only the chain's DC runs and the pair's leakage in about 15 s a corner.
