@@ -45,6 +45,18 @@ The count of a window varies from window to window with the noise of IOUT. The f
 
 Flicker noise dominates, so the figure depends on the lowest frequency taken, here about once a day.
 
+## Tap range and the day's stress
+
+These come from the model fitted at each corner, in the run of `make records` of 2026-12-23, which writes [model_records.md](model_records.md) with E0 at every tap. E0 of IOUT runs from about 0.06 eV at tap 0 to 0.23 eV at tap 63 at every corner, in steps of 1.1 to 3.0 meV, so the 0.1 to 0.2 eV range is covered in steps finer than 5 meV. At the trimmed tap, ln f at 1 C steps from -20 to 100 C lies within 0.017 to 0.026 of its fitted line.
+
+Over a day that climbs linearly from 30 to 90 C and comes back, acc at the trimmed tap with 500 ms windows reads more stress than the ideal Arrhenius integral, both taken relative to a day at 60 C:
+
+| Ea, eV | n | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.2 | 1 | +0.18% | +0.20% | +0.23% |
+| 0.4 | 2 | +0.53% | +0.64% | +0.54% |
+| 0.8 | 4 | +1.58% | +1.98% | +1.44% |
+
 ## Not yet given here
 
-The tap range and step over every tap at each corner, ln f at 1 C steps, and the day's stress error against the ideal Arrhenius integral are records of the model that have no make target yet, and the curves are not drawn yet. signoff/pending lists them.
+The curves are not drawn yet, and signoff/pending lists them.
