@@ -10,7 +10,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout snapshots test pytest signoff system logic crossings records venv clean
+.PHONY: all rtl layout snapshots test pytest signoff system logic crossings records plots venv clean
 
 all: rtl layout
 
@@ -61,6 +61,12 @@ records: all $(PYTHON)
 	done; wait
 	$(PYTHON) model/records.py $(foreach corner,$(RECORD_CORNERS),build/records_$(corner)/spec/model/$(corner)) \
 	  > doc/model_records.md
+
+# datasheet curves from a whole sign-off run of signoff/faite.toml and the model's records, outside CI
+PLOT_RUN ?= build/signoff/faite
+plots: $(PYTHON)
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(PLOT_RUN) doc/model_records.md
 
 # logic testbench in Icarus
 logic:

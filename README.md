@@ -77,7 +77,7 @@ The logic bench (benches/logic.py) runs two Icarus testbenches. rtl/tb_faite_log
 
 Five planted faults were each caught in that run. In signoff/faite.toml, tests/faults/bias_clamp_gate.patch fails power_down, tests/faults/logic_gray_shift.patch fails logic_bench, and tests/faults/pair_mb_fifteen.patch (fifteen MB units in the pair's schematic and layout) fails the pair_k row of each corner, as three entries, with K of 21.49, 20.51 and 22.46 at tt, ss_cold and ff_hot. bias_clamp_gate raised the power-down current to 667 nA and logic_gray_shift gave 105,557 failures. In signoff/faite_pair.toml, tests/faults/pair_unit_width.patch is caught by LVS. The drawn cells' configurations gave zero DRC errors and an LVS match, with pair_e0, translinear_law_extracted and ring_constant_extracted met. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings in a run of 07:03 UTC on 2026-12-23. The benches that it ran and the circuits have not changed since, but it was not run again on this commit.
 
-What stays open is in signoff/pending: `make plots` and the datasheet's curves are not built yet. `.ci/run` prints its wall and CPU time. At 153 CPU-minutes, a 2-core machine would need roughly 80 minutes (an estimate from the CPU time, not run).
+signoff/pending holds no open item. `make plots` draws the datasheet's curves from a whole sign-off run and the model's records. `.ci/run` prints its wall and CPU time. At 153 CPU-minutes, a 2-core machine would need roughly 80 minutes (an estimate from the CPU time, not run).
 
 ## Running
 
@@ -91,7 +91,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 
     make test
 
-`.ci/run` installs what the run needs, builds everything and runs `make test`. Three more targets are run by hand and recorded in the documentation: `make crossings` runs each block's shortest bench at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md), `make snapshots` draws the layout PNGs in doc/, and `make records` fits the model at each corner and writes its long records (E0 at every tap, ln f at 1 C steps and a day's stress) into [doc/model_records.md](doc/model_records.md).
+`.ci/run` installs what the run needs, builds everything and runs `make test`. Four more targets are run by hand and recorded in the documentation: `make crossings` runs each block's shortest bench at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md), `make snapshots` draws the layout PNGs in doc/, and `make records` fits the model at each corner and writes its long records (E0 at every tap, ln f at 1 C steps and a day's stress) into [doc/model_records.md](doc/model_records.md), and `make plots` draws the datasheet's curves (doc/curve_*.png), which need a whole sign-off run first.
 
 | configuration | kind | what it holds |
 |---|---|---|

@@ -57,6 +57,14 @@ Over a day that climbs linearly from 30 to 90 C and comes back, acc at the trimm
 | 0.4 | 2 | +0.53% | +0.64% | +0.54% |
 | 0.8 | 4 | +1.58% | +1.98% | +1.44% |
 
-## Not yet given here
+## Curves
 
-The curves are not drawn yet, and signoff/pending lists them.
+`make plots` draws these from a whole sign-off run of signoff/faite.toml and from the model's records. The PNGs below were drawn from the clean-clone run of dd89cbb (pair, translinear loop and ring extracted, the other cells schematic) and from the `make records` run of 2026-12-23 (the model).
+
+![ln f against 1/kT at the trimmed 0.2 eV tap](curve_arrhenius.png)
+![IOUT after enable](curve_startup.png)
+![Servo loop gain](curve_servo_loop.png)
+![E0 against tap, on the model](curve_e0_tap.png)
+![A day's stress against the ideal integral, on the model](curve_day_stress.png)
+
+The drawn cells are in [layout_faite_pair.png](layout_faite_pair.png), [layout_faite_translinear.png](layout_faite_translinear.png) and [layout_faite_ring.png](layout_faite_ring.png). The loop gains of the ladder loop, the rail regulator and the sb follower are not drawn. Their margins and DC gains are in the README's results.
