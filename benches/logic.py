@@ -70,7 +70,7 @@ def main():
             # Compile with the design
             image = folder / f"{top}.vvp"
             image.unlink(missing_ok=True)
-            run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
+            run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(image),
                  str(ROOT / "rtl" / f"{top}.sv"), str(DESIGN)], folder)
 
             # Simulate

@@ -39,6 +39,10 @@ def save(figure, name, source):
     print(f"plots: doc/{name}", flush=True)
 
 
+def finish(figure, axis, xlabel, ylabel, title, name, source):
+    finish(figure, axis, xlabel, ylabel, title, name, source)
+
+
 def arrhenius_plot(spec):
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner in CORNERS:
@@ -46,11 +50,7 @@ def arrhenius_plot(spec):
         temps = [-20, 0, 20, 40, 60, 80, 100]
         freqs = [found[f"f_hz_{'m20' if temp < 0 else temp}"] for temp in temps]
         axis.plot(reciprocal_kt(temps), np.log(freqs), "o-", label=f"{corner}, tap {found['trim_code']:.0f}")
-    axis.set_xlabel("1/kT, 1/eV")
-    axis.set_ylabel("ln(f / 1 Hz)")
-    axis.set_title("Ring frequency at the trimmed 0.2 eV tap")
-    axis.legend(fontsize=8)
-    save(figure, "curve_arrhenius.png", "the arrhenius bench of the sign-off run")
+    finish(figure, axis, "1/kT, 1/eV", "ln(f / 1 Hz)", "Ring frequency at the trimmed 0.2 eV tap", "curve_arrhenius.png", "the arrhenius bench of the sign-off run")
 
 
 def startup_plot(spec):
@@ -63,11 +63,7 @@ def startup_plot(spec):
         axis.plot((kept - 1e-3) * 1e3, average / found["iout_na"] / 1e-9, label=corner)
     axis.set_xlim(0, 20)
     axis.set_ylim(0.9, 1.1)
-    axis.set_xlabel("time after enable, ms")
-    axis.set_ylabel("IOUT / settled IOUT")
-    axis.set_title("IOUT after enable, ring-period mean, tap 49")
-    axis.legend(fontsize=8)
-    save(figure, "curve_startup.png", "the startup bench of the sign-off run")
+    finish(figure, axis, "time after enable, ms", "IOUT / settled IOUT", "IOUT after enable, ring-period mean, tap 49", "curve_startup.png", "the startup bench of the sign-off run")
 
 
 def loop_plot(spec):
@@ -105,20 +101,12 @@ def records_plots(records):
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner, rows in taps.items():
         axis.plot(*zip(*rows), ".-", label=corner)
-    axis.set_xlabel("tap")
-    axis.set_ylabel("E0 of IOUT, eV")
-    axis.set_title("E0 against tap, on the model")
-    axis.legend(fontsize=8)
-    save(figure, "curve_e0_tap.png", "doc/model_records.md (the model)")
+    finish(figure, axis, "tap", "E0 of IOUT, eV", "E0 against tap, on the model", "curve_e0_tap.png", "doc/model_records.md (the model)")
 
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner, rows in stress.items():
         axis.plot(*zip(*rows), "o-", label=corner)
-    axis.set_xlabel("Ea = n x 0.2 eV")
-    axis.set_ylabel("acc against the ideal integral, %")
-    axis.set_title("A day from 30 to 90 C and back, on the model")
-    axis.legend(fontsize=8)
-    save(figure, "curve_day_stress.png", "doc/model_records.md (the model)")
+    finish(figure, axis, "Ea = n x 0.2 eV", "acc against the ideal integral, %", "A day from 30 to 90 C and back, on the model", "curve_day_stress.png", "doc/model_records.md (the model)")
 
 
 def main():

@@ -14,8 +14,8 @@ $(BUILD)/faite_logic.vvp: $(ROOT)/rtl/faite_logic.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -DFAITE_COSIM -s faite_logic_cosim -o $@ $<
 
 # Compile the testbenches
-$(BUILD)/tb_%.vvp: $(ROOT)/rtl/tb_%.sv $(ROOT)/rtl/faite_logic.sv | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_$* -o $@ $^
+$(BUILD)/tb_%.vvp: $(ROOT)/rtl/tb_%.sv $(ROOT)/rtl/faite_logic.sv $(ROOT)/rtl/tb_faite_dut.svh | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -I $(ROOT)/rtl -s tb_$* -o $@ $(filter %.sv,$^)
 
 # Run them and require clean figures
 test: $(BUILD)/tb_faite_logic.vvp $(BUILD)/tb_faite_reset.vvp

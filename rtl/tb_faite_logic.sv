@@ -21,15 +21,7 @@ module tb_faite_logic;
   logic [1:0] n_select = 2'd0;
   logic [2:0] window_select = 3'd0;
   logic clear = 1'b0;
-  wire [63:0] acc;
-  wire [15:0] count;
-  wire window_done;
-  wire overflow;
-
-  faite_logic dut (
-      .clk, .rst_n, .fout, .pd, .n_select, .window_select, .clear,
-      .acc, .count, .window_done, .overflow
-  );
+  `include "tb_faite_dut.svh"
 
   int failures = 0;
   int messages = 0;

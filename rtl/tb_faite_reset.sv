@@ -24,15 +24,7 @@ module faite_reset_case #(
   logic [1:0] n_select = 2'd2;
   logic [2:0] window_select = 3'd0;
   logic clear;
-  wire [63:0] acc;
-  wire [15:0] count;
-  wire window_done;
-  wire overflow;
-
-  faite_logic dut (
-      .clk, .rst_n, .fout, .pd, .n_select, .window_select, .clear,
-      .acc, .count, .window_done, .overflow
-  );
+  `include "tb_faite_dut.svh"
 
   bit clock_on = !CLOCK_STOPPED;
   bit ring_on = 1'b0;
