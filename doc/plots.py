@@ -40,7 +40,11 @@ def save(figure, name, source):
 
 
 def finish(figure, axis, xlabel, ylabel, title, name, source):
-    finish(figure, axis, xlabel, ylabel, title, name, source)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=8)
+    save(figure, name, source)
 
 
 def arrhenius_plot(spec):
@@ -50,7 +54,8 @@ def arrhenius_plot(spec):
         temps = [-20, 0, 20, 40, 60, 80, 100]
         freqs = [found[f"f_hz_{'m20' if temp < 0 else temp}"] for temp in temps]
         axis.plot(reciprocal_kt(temps), np.log(freqs), "o-", label=f"{corner}, tap {found['trim_code']:.0f}")
-    finish(figure, axis, "1/kT, 1/eV", "ln(f / 1 Hz)", "Ring frequency at the trimmed 0.2 eV tap", "curve_arrhenius.png", "the arrhenius bench of the sign-off run")
+    finish(figure, axis, "1/kT, 1/eV", "ln(f / 1 Hz)", "Ring frequency at the trimmed 0.2 eV tap",
+           "curve_arrhenius.png", "the arrhenius bench of the sign-off run")
 
 
 def startup_plot(spec):
@@ -63,7 +68,8 @@ def startup_plot(spec):
         axis.plot((kept - 1e-3) * 1e3, average / found["iout_na"] / 1e-9, label=corner)
     axis.set_xlim(0, 20)
     axis.set_ylim(0.9, 1.1)
-    finish(figure, axis, "time after enable, ms", "IOUT / settled IOUT", "IOUT after enable, ring-period mean, tap 49", "curve_startup.png", "the startup bench of the sign-off run")
+    finish(figure, axis, "time after enable, ms", "IOUT / settled IOUT", "IOUT after enable, ring-period mean, tap 49",
+           "curve_startup.png", "the startup bench of the sign-off run")
 
 
 def loop_plot(spec):
@@ -101,12 +107,14 @@ def records_plots(records):
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner, rows in taps.items():
         axis.plot(*zip(*rows), ".-", label=corner)
-    finish(figure, axis, "tap", "E0 of IOUT, eV", "E0 against tap, on the model", "curve_e0_tap.png", "doc/model_records.md (the model)")
+    finish(figure, axis, "tap", "E0 of IOUT, eV", "E0 against tap, on the model", "curve_e0_tap.png",
+           "doc/model_records.md (the model)")
 
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner, rows in stress.items():
         axis.plot(*zip(*rows), "o-", label=corner)
-    finish(figure, axis, "Ea = n x 0.2 eV", "acc against the ideal integral, %", "A day from 30 to 90 C and back, on the model", "curve_day_stress.png", "doc/model_records.md (the model)")
+    finish(figure, axis, "Ea = n x 0.2 eV", "acc against the ideal integral, %",
+           "A day from 30 to 90 C and back, on the model", "curve_day_stress.png", "doc/model_records.md (the model)")
 
 
 def main():
