@@ -81,3 +81,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **One band of K could not catch fifteen MB units at every corner.** The model's K at 27 C was 22.88, 21.83 and 23.91 at tt, ss_cold and ff_hot, because MB's drain level, and with it DIBL, follows the corner. Fifteen units lower K by a sixteenth, to 21.49, 20.51 and 22.46, which a single band of 21.2 to 25 caught at ss_cold only. Each corner now has a row of its own that holds K within 4% of that corner's value, and the fault is planted once for each of them.
 
 **The model fault reran the whole model bench.** A fault reruns its row's bench at every corner, and the model bench took about 18 CPU-minutes over the three. The rows on K now come from model_pair, the same bench given the argument pair, which fits only the chain's DC runs and the pair's leakage in about 15 s a corner.
+
+## Tests
+
+**A test hid the model package.** The logic bench's tests put benches/ on Python's path to import the bench, so `import model` in the model's tests found benches/model.py, and pytest stopped on an import error when both ran together. Each test now loads the bench it needs from its file path.
+
+**The sign-off overran its CPU budget.** The run that CI failed on took 56 minutes and 238 CPU-minutes, mostly in the Arrhenius runs at a three-hundredth of a period and in whole-circuit runs whose clock cut every step (both above). With those fixed, the clean-clone run of dd89cbb took 26 minutes and 153 CPU-minutes.
+

@@ -17,6 +17,8 @@ The Gray count crosses from fout into clk with a 4 us max delay, datapath only, 
 
 ## Last run
 
+These figures come from the flow's own runs of 2026-12-23, before it was merged. The clean-clone run of dd89cbb gave the same worst slacks (3986.1 and 0.191 ns) and no violation.
+
 | figure | value |
 |---|---|
 | setup slack, slow / fast | 3986.1 / 3995.8 ns |
