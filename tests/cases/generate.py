@@ -111,6 +111,18 @@ def noise_records():
                "a number made unreadable")
 
 
+def rejection_records():
+    """A transfer of 0.01 at low frequency that rises to a peak of 0.2 at 100 kHz and falls again."""
+    frequency = np.logspace(3, 7, 81)
+    s = 1j * frequency / 1e5
+    transfer = 0.01 + 0.19 * np.abs(0.1 * s / (1 + 0.1 * s + s ** 2))
+    transfer[frequency == 1e5] = 0.2
+    write_wave("rejection_peak.txt", {"frequency": frequency, "vcore_mag": transfer})
+    text = (HERE / "rejection_peak.txt").read_text().split("\n")
+    text[20] = text[20].replace("e", "x", 1)
+    write_text("rejection_garbled.txt", "\n".join(text), "a number made unreadable")
+
+
 def main():
     # Write the ring records
     write_wave("ring_clean.txt", ring())
@@ -139,6 +151,9 @@ def main():
     # Write the model records
     chain_sweeps()
     noise_records()
+
+    # Write the supply rejection records
+    rejection_records()
 
 
 if __name__ == "__main__":
