@@ -5,7 +5,6 @@ import concurrent.futures
 import os
 import pickle
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -249,35 +248,12 @@ print all > noise_total.txt
 """
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def label(temp_c):
     return f"m{-temp_c:.0f}" if temp_c < 0 else f"{temp_c:.0f}"
 
 
 def tap_lines(code, vdd):
     return "\n".join(f"vtap{bit} tap{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
-
-
-def run(folder, name, text, outputs, operating_point=True):
-    """Run one deck in its own folder and check that it wrote its outputs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {name}; see {folder}/{name}.log")
-
-    # A failed operating point goes on as a transient one, which leaves no valid DC result
-    if operating_point and "Transient op started" in log:
-        raise SimulationError(f"the operating point of {name} failed; see {folder}/{name}.log")
-    missing = [out for out in outputs if not (folder / out).exists()]
-    if missing:
-        raise SimulationError(f"{name} wrote no {', '.join(missing)}; see {folder}/{name}.log")
-    return folder
 
 
 def columns(path, first, wanted):
@@ -323,22 +299,12 @@ def resistor_share(totals):
     return share
 
 
-def without_instance(text, cell, instance):
-    lines = netlist.logical_lines(text)
-    start, end = netlist.subcircuit(lines, cell, "__unused__")
-    found = [index for index in range(start + 1, end) if lines[index].split()[:1] == [instance]]
-    if len(found) != 1:
-        raise netlist.NetlistError(f"{cell} has {len(found)} instances named {instance}, not one")
-    del lines[found[0]]
-    return "\n".join(lines) + "\n"
-
-
 def mismatch_header(text, seed):
     """The corner's header with mismatch switched on and a seed of its own."""
     text, switched = re.subn(r"^\.param MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
     text, seeded = re.subn(r"^\.option seed=\S*", f".option seed={seed}", text, flags=re.MULTILINE)
     if switched != 1 or seeded != 1:
-        raise SimulationError("the corner's header has no single MC_MM_SWITCH and seed line to set")
+        raise bench.SimulationError("the corner's header has no single MC_MM_SWITCH and seed line to set")
     return text
 
 
@@ -352,7 +318,7 @@ class Runs:
                        "iref": setup["iref"], "vref": setup["vref"]}
 
         # Copy the top level without the ring, with ammeter nets at the pair and the translinear inputs
-        text = without_instance((ROOT / "analog/faite_analog.spice").read_text(), "faite_analog", "xring")
+        text = netlist.without_instance((ROOT / "analog/faite_analog.spice").read_text(), "faite_analog", "xring")
         for instance, net, new_net in (("xpair", "vga", "vga_pair"), ("xpair", "id2", "id2_pair"),
                                        ("xtl", "ib_tl1", "ib_tl1_tl"), ("xtl", "ib_tlr", "ib_tlr_tl")):
             text = netlist.move_instance_terminal(text, "faite_analog", instance, net, new_net)
@@ -374,7 +340,7 @@ class Runs:
         deck = CHAIN_DECK.format(**{**self.common, "header": folder / "header.spice" if header else
                                     self.setup["header"]}, top=self.top, taps=tap_lines(codes[0], self.setup["vdd"]),
                                  sweeps="".join(sweeps))
-        run(folder, "chain", deck, [f"chain_c{code}.txt" for code in codes])
+        bench.run_deck(folder, "chain", deck, [f"chain_c{code}.txt" for code in codes])
         tables = {}
         for code in codes:
             temps, values = columns(folder / f"chain_c{code}.txt", "temp-sweep",
@@ -385,7 +351,7 @@ class Runs:
     def leakage(self):
         folder = self.folder / "leakage"
         deck = LEAKAGE_DECK.format(**self.common, start=SWEEP_C[0], stop=SWEEP_C[1], step=SWEEP_C[2])
-        run(folder, "leakage", deck, ["leakage.txt"])
+        bench.run_deck(folder, "leakage", deck, ["leakage.txt"])
         temps, (current,) = columns(folder / "leakage.txt", "temp-sweep", ["i(vid2)"])
         return temps, current
 
@@ -399,7 +365,8 @@ class Runs:
             runs.append(RING_RUN.format(current=current, temp=temp_c, step=period / STEPS_PER_PERIOD,
                                         stop=20e-6 + RING_PERIODS * period, index=index))
         deck = RING_DECK.format(**self.common, temp=temp_c, runs="".join(runs))
-        run(folder, "ring", deck, [f"ring_{index}.txt" for index in range(len(RING_RATIOS))], operating_point=False)
+        bench.run_deck(folder, "ring", deck, [f"ring_{index}.txt" for index in range(len(RING_RATIOS))],
+                       operating_point=False)
         frequencies = []
         for index in range(len(RING_RATIOS)):
             wave = edges.read_wave(folder / f"ring_{index}.txt")
@@ -411,7 +378,7 @@ class Runs:
         folder = self.folder / f"noise_{label(temp_c)}"
         deck = NOISE_DECK.format(**self.common, top=self.top, taps=tap_lines(code, self.setup["vdd"]),
                                  temp=temp_c, code=code, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1])
-        run(folder, "noise", deck, ["noise_op.txt", "noise_spectrum.txt", "noise_total.txt"])
+        bench.run_deck(folder, "noise", deck, ["noise_op.txt", "noise_spectrum.txt", "noise_total.txt"])
         iout = scalars(folder / "noise_op.txt").get("i(vmeas)")
         if iout is None or not iout > 0:
             raise edges.MeasurementError(f"no positive IOUT in {folder}/noise_op.txt")
@@ -427,7 +394,7 @@ class Runs:
                                      taps=tap_lines(code, self.setup["vdd"]),
                                      step=1 / expected_hz / 1200, stop=ENABLE_S + periods / expected_hz,
                                      maxstep=1 / expected_hz / STEPS_PER_PERIOD)
-            run(folder, "macro", deck, ["fout.txt"], operating_point=False)
+            bench.run_deck(folder, "macro", deck, ["fout.txt"], operating_point=False)
             wave = edges.read_wave(folder / "fout.txt")
             try:
                 return arrhenius.frequency(wave["time"], edges.wave_column(wave, "fout"), self.setup["vdd"] / 2,
@@ -613,7 +580,7 @@ def main():
                 report_pair(Runs(setup), pool)
             else:
                 report(Runs(setup), pool, check_temps)
-        except (fm.ModelError, edges.MeasurementError, netlist.NetlistError, SimulationError,
+        except (fm.ModelError, edges.MeasurementError, netlist.NetlistError, bench.SimulationError,
                 arrhenius.NotSettled) as error:
             pool.shutdown(cancel_futures=True)
             sys.exit(f"model: {error}")

@@ -106,3 +106,14 @@ def move_instance_terminal(text, cell, instance, net, new_net):
     tokens[terminals[0]] = new_net
     lines[found[0]] = " ".join(tokens)
     return "\n".join(lines) + "\n"
+
+
+def without_instance(text, cell, instance):
+    """A copy of the netlist with one subcircuit instance of `cell` left out."""
+    lines = logical_lines(text)
+    start, end = subcircuit(lines, cell, "__unused__")
+    found = [index for index in range(start + 1, end) if lines[index].split()[:1] == [instance]]
+    if len(found) != 1:
+        raise NetlistError(f"{cell} has {len(found)} instances named {instance}, not one")
+    del lines[found[0]]
+    return "\n".join(lines) + "\n"

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from faite import netlist
+from faite.bench import SimulationError
 from faite.edges import MeasurementError
 from model import faite_model as fm
 
@@ -283,13 +285,13 @@ def test_mismatch_header_needs_its_switch_and_seed():
     header = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n"
     text = bench.mismatch_header(header, 104)
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=104" in text
-    with pytest.raises(bench.SimulationError):
+    with pytest.raises(SimulationError):
         bench.mismatch_header("* tt\n.temp 27\n", 104)
 
 
 def test_ring_is_taken_out_of_a_copy():
     text = (ROOT / "analog/faite_analog.spice").read_text()
-    copy = bench.without_instance(text, "faite_analog", "xring")
+    copy = netlist.without_instance(text, "faite_analog", "xring")
     assert "xring " not in copy and "xtl " in copy
-    with pytest.raises(bench.netlist.NetlistError):
-        bench.without_instance(copy, "faite_analog", "xring")
+    with pytest.raises(netlist.NetlistError):
+        netlist.without_instance(copy, "faite_analog", "xring")
