@@ -48,6 +48,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **IOUT at 100 C never reaches 0.12 nA.** At ff_hot and 100 C the ring ran at 360 Hz with 0.12 nA forced, because leakage of about 2 nA runs it, and some fout edges were missed. IOUT at tap 63 and 100 C is several nA at every corner, so the ring bench sweeps 100 C from 0.83 nA.
 
+## Core rail
+
+**A narrow diode did not mirror the pass device.** The first pass mirror paired the pass device (W = 20, L = 0.5 um) with a diode of W = 0.42 and L = 0.5 um, a ratio of 48 by area, but it measured 13 to 16 at tt. The narrow device is stronger per width, and the pass device at 0.22 V loses about a third of its current to DIBL. The diode is now L = 1.2 um, which measures about 45 and keeps the rail's own current at 247 nA with 8 uA at tt.
+
+**The first start-up could not lift an 8 uA load.** A device from the pass gate to the pair's mirror node turned on when the amplifier had no supply, but its current came from the 100 nA tail, which gave at most about 6 uA of pass current, and the operating point settled with vcore near 20 mV. A detector now pulls the pass gate down with several uA while vcore is far below vdd and fb is below the low-VT threshold of XSUN.
+
+**The amplifier's offset followed its mirror's drain voltages.** With a plain low-VT pfet mirror, its diode sat 0.7 V above the output node at ff_hot and fb settled 5 to 8 mV above vref, which put vcore 13 to 19 mV high. A regular pfet mirror moved the offset to the other side and needed 1.24 V of supply at ff_hot, so the operating point found a false state at vcore = 0.9 V. Self-cascodes on the pair and the mirror hold vcore within 5.4 mV of 1.4 V at every corner and temperature.
+
+**A loop break with the mirror's wells across it read 40 dB.** The first break was at the divider's switch, with the amplifier on the driven side and its mirror's n-wells on vcore. The voltage injection then drove 1 V between the mirror's sources and wells, the body effect moved the mirror node, and the loop gain read 36 to 40 dB with a false resonance near 5 kHz at ff_hot. The loop is now broken across a metal strap between the pass device and the rail, where every path of the loop passes, and the DC loop gain reads 78 to 82 dB with its phase within 0.02 degrees of zero.
+
+**The pair's self-cascode put a pole at 1.7 MHz.** Top devices of W = 8 and L = 2 um had about 90 fF at their sources, which carry the whole signal, and the phase margin at 8 uA was 40 to 46 degrees. They are now L = 0.5 um, with the pair itself at 2 x 2 um, and the smaller gate on fb also eases the capacitive divider's trim.
+
+**The output transconductor let vdd into the pass current.** The pass gate follows vdd, and so did the drain of XM5, whose drain conductance added half again the pass device's own. A self-cascode (XM5C) removed it and gained 2 dB of rejection at 2 uA.
+
+**Rejection at 10 kHz and phase margin pull the compensation apart.** The crossover follows the pass device's transconductance, which changes 3.6 times with load and about 1.7 times from ff_hot to ss_cold, while the zero of the lag-lead network is fixed. A larger capacitor in the network lowers the rejection at 10 kHz, a larger resistor brings its own distributed capacitance, and the worst margins sit at opposite ends: 8 uA at ss_cold and 2 uA at ff_hot. The decoupling grew to 48 pF, MOS under MIM, which with 1.6 MOhm and 3.2 pF gives 60.9 degrees and 41.8 dB at their worst.
+
+**The capacitive divider set vcore at ss_cold.** The diode stack carries about 1 pA at ss_cold, so fb is set by the 3:4 capacitors for seconds after any change. The gates and wells on fb made their ratio 0.406 to 0.412 instead of 3/7, which in a start-up would hold vcore near 1.46 V. Larger units, the smaller pair and a trimmed unit (XCB4) give 0.4273 to 0.4293 over the corners, and vcore after a release from power-down lies within 0.7 mV of its DC value at ss_cold. After a power-up it settles 6 mV low there, because the stack's inner nodes take their charge from fb.
+
+**vcore dipped to 1.26 V after power-down at ff_hot.** With 2 uA alone the rail came down from 1.98 V to 1.4 V in 14 us, and for that whole time the amplifier slewed its output down at full tail current, so the pass device was off when vcore reached 1.4 V. The descent assist (XM2X, XMQ and XMDS) discharges the rail with tens of uA while fb sits far above vref, and the lowest vcore after a release is now 1.393 V.
+
+**Power-up at ss_cold passes through a relaxation.** With pd low from power-up, the start-up detector lets go before the amplifier's output has charged its 3.2 pF, vcore falls back to about 0.7 V and the detector fires again, for about 40 us, before the loop holds the rail. It settles within 1% at 54 us, so the detector was left as it is.
+
 ## Loops
 
 **A break at the pass device's gate saw a local positive loop.** Splitting the rail regulator at XPASS's gate, with the Miller capacitor on the OTA side, gave a loop gain at ff_hot and tap 0 whose phase rose to +277 degrees while its magnitude fell, the mark of right-half-plane poles. With the gate held, the OTA drives the rail through the Miller capacitor, and the rail drives the OTA through the divider, a loop that does not pass that break. A current step on the rail in the closed loop settled without ringing. The break is now at the rail, between the pass device with its Miller capacitor and the load, as the servo's is at its output, and the smallest margin over the four cases was 66.0 to 68.5 degrees at the three corners on the extracted ring (the run of e40b234 in the README).
