@@ -1,5 +1,5 @@
 * FAITE current-starved ring
-.subckt faite_ring vdd vss pd pdb vref iout ib_ring fout
+.subckt faite_ring vdd vcore vss pd pdb vref iout ib_ring fout
 
 * IOUT input diode and copy to the nfet side
 * The mirrors are lvt with L = 4, so the diode stays above 4kT/q at ff_hot and leaves iout headroom at ss_cold.
@@ -70,11 +70,11 @@ XOFFB ib_ring pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * The OTA tail follows IOUT, so its gm keeps a fixed ratio to the pass device's gm over the whole range
 * of IOUT and the Miller loop keeps its margin. The small fixed tail and the 25 nA bleed hold the loop
 * at the lowest IOUT.
-XPASS rail og vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA with 0.4 V across at ss_cold
+XPASS rail og vcore vcore sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.8 uA with 0.17 V across from vcore at ss_cold
 XOTA1 og vref ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for tail headroom at 0.6 V
 XOTA2 od mid ts vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XOTA1
-XOTL1 og od vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror load
-XOTL2 od od vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XOTL1
+XOTL1 og od vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror load
+XOTL2 od od vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XOTL1
 XTAIL1 ts ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, IOUT/4
 XTAIL0 ts ib_ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few nA floor
 XBLEED pr ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 25 nA minimum load
@@ -84,10 +84,10 @@ XDIVB divb divb mid mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 
 XDIVS divb pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 XCC rail og sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller, half the rail cap
 XCR rail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the second pole above unity gain
-* In power-down the rail is tied to vdd with every load off, so the held ring nodes are defined. The pass
-* device is held off, which keeps the OTA pair from being run backwards into a clamp.
-XOFFP og pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-XOFFR rail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the rail caps at vdd
+* In power-down the rail is tied to vcore, which is vdd then, with every load off, so the held ring nodes are
+* defined. The pass device is held off, which keeps the OTA pair from being run backwards into a clamp.
+XOFFP og pdb vcore vcore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+XOFFR rail pdb vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the rail caps at vcore
 
 * Schmitt trigger on the rail, input on n5
 * It reads a 420 fF ring node directly, so its own edge cannot push the input back across a threshold.

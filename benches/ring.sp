@@ -2,8 +2,10 @@ faite_ring frequency and output edges against IOUT and temperature
 
 .param inom=3.5n
 
-* supply, reference and power-down
+* supplies, reference and power-down
+* vcore is a bench source at the core rail's nominal 1.4 V.
 Vdd vdd 0 {vdd}
+Vcore vcore 0 1.4
 Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 Vpd pds 0 pulse({vdd} 0 20u 1n 1n 1 2)
@@ -20,7 +22,7 @@ Rout iout 0 1e9
 Iib vdd ib_ring dc 50n
 Rib vdd ib_ring 1e9
 
-Xring vdd 0 pd pdb vref iout ib_ring fout faite_ring
+Xring vdd vcore 0 pd pdb vref iout ib_ring fout faite_ring
 
 * clock buffer input and wire
 Xload fout 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1

@@ -1,8 +1,10 @@
 FAITE translinear product law
 .include analog/faite_translinear.spice
 
-* supply and block inputs, each a bench current with 1 TOhm beside it
+* supplies and block inputs, each a bench current with 1 TOhm beside it
+* vcore is a bench source at the core rail's nominal 1.4 V.
 vsup vdd 0 {vdd}
+vcore vcore 0 1.4
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 iid2 id2 0 5n
@@ -12,7 +14,7 @@ rid1 ib_tl1 0 1t
 iiref 0 ib_tlr 12.5n
 riref ib_tlr 0 1t
 
-xdut vdd 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
+xdut vcore 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
 
 * the ring's input diode as the load
 xload iout iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

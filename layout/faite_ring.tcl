@@ -11,6 +11,8 @@ set column_pitch 17.5
 set first_column 35.3
 set right_block 120.8
 set cell_width 208.8
+set vdd_end 7.7
+set vcore_start [expr {$right_block + 67.1}]
 
 # Channel tracks from the bottom up; nets that share a track lie in different parts of the cell
 # Each ring node runs between two tracks of static nets, which are drawn over the whole ring span.
@@ -162,12 +164,12 @@ proc tap_strip {diff contact x1 x2 y} {
     rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
-# Draw an n-well over a stretch of the pfet row with its tap and rail; join a vdd well's rail to the vdd rail
+# Draw an n-well over a stretch of the pfet row with its tap and rail; join a supply well's rail to the top rail
 proc well {x1 x2 net} {
     global pfet_row rail_y vdd_y
     rect nwell $x1 $pfet_row $x2 [expr {$rail_y + 0.6}]
     tap_strip nsubdiff nsubdiffcont [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $rail_y
-    set top [expr {$net eq "vdd" ? $vdd_y : $rail_y}]
+    set top [expr {$net in {vdd vcore} ? $vdd_y : $rail_y}]
     rect metal1 [expr {$x1 + 0.2}] [expr {$rail_y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.3}]
 }
 
@@ -214,10 +216,11 @@ load faite_ring
 set stubs {}
 puts "faite_ring: placing the output path"
 
-# Draw the vss rail over its substrate tap and the vdd rail along the top
+# Draw the vss rail over its substrate tap, then vdd along the top over the output path and vcore over the regulator
 rect metal1 0 [expr {$vss_y - 0.3}] $cell_width [expr {$vss_y + 0.3}]
 tap_strip psubdiff psubdiffcont 0.4 [expr {$cell_width - 0.4}] $vss_y
-rect metal1 0 [expr {$vdd_y - 0.3}] $cell_width [expr {$vdd_y + 0.3}]
+rect metal1 0 [expr {$vdd_y - 0.3}] $vdd_end [expr {$vdd_y + 0.3}]
+rect metal1 $vcore_start [expr {$vdd_y - 0.3}] $cell_width [expr {$vdd_y + 0.3}]
 
 # Place the output buffer and level shifter in a vdd well
 # The 0.15 um gates jog 0.45 um toward the source, so that their vias clear the drain stub.
@@ -310,12 +313,12 @@ via1 $xm [expr {$pfet_row + 0.71}]
 stub metal2 $xm [expr {$pfet_row + 0.71}] $track_y(mid) mid
 land metal2 $xm mid
 
-# Place the OTA load and the power-down switches in the vdd well
-set well vdd
-pfet xoffr pfet_01v8 1 0.5 [expr {$x + 67.5}] pdb {vdd rail}
-pfet xoffp pfet_01v8 0.42 0.5 [expr {$x + 69.5}] pdb {vdd og}
-pfet xotl1 pfet_01v8 1 2 [expr {$x + 71.5}] od {vdd og}
-pfet xotl2 pfet_01v8 1 2 [expr {$x + 75.0}] od {od vdd}
+# Place the OTA load and the power-down switches in the vcore well
+set well vcore
+pfet xoffr pfet_01v8 1 0.5 [expr {$x + 67.5}] pdb {vcore rail}
+pfet xoffp pfet_01v8 0.42 0.5 [expr {$x + 69.5}] pdb {vcore og}
+pfet xotl1 pfet_01v8 1 2 [expr {$x + 71.5}] od {vcore og}
+pfet xotl2 pfet_01v8 1 2 [expr {$x + 75.0}] od {od vcore}
 
 # Place the pass device turned a quarter, so that its 8 um finger lies along the row
 # Turned, its gate pad is at the left end, the drain strip below and the source strip above.
@@ -334,7 +337,7 @@ stub metal2 [expr {$xp + 4.5}] $yd $track_y(rail) rail
 land metal2 [expr {$xp + 4.5}] rail
 stub metal1 [expr {$xp + 0.18}] [expr {$pfet_row + 0.95}] $track_y(og) og
 land metal1 [expr {$xp + 0.18}] og
-well [expr {$x + 67.3}] [expr {$x + 87.6}] vdd
+well [expr {$x + 67.3}] [expr {$x + 87.6}] vcore
 
 # Place the nfets under the diode and the divider top
 nfet xoffn nfet_01v8 0.42 0.5 1 [expr {$x + 0.5}] pd {ng vss}
@@ -427,11 +430,12 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# Label the ports, vdd and vss on their rails and the others at the track ends
+# Label the ports, the supplies on their rails and the others at the track ends
 set index 1
-foreach port {vdd vss pd pdb vref iout ib_ring fout} {
+foreach port {vdd vcore vss pd pdb vref iout ib_ring fout} {
     switch $port {
         vdd { set layer metal1; set x 0.2; set y $vdd_y }
+        vcore { set layer metal1; set x [expr {$cell_width - 0.2}]; set y $vdd_y }
         vss { set layer metal1; set x 0.2; set y $vss_y }
         fout { set layer metal3; set x 0.2; set y $track_y(fout) }
         default { set layer metal3; set x [expr {$cell_width - 0.2}]; set y $track_y($port) }

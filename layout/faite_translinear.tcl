@@ -1,30 +1,33 @@
 # FAITE translinear loop layout
 
-# Dimensions in um
+# Dimensions in um; left is the device area's offset, which leaves room for the jumpers
+set left 3.2
 set unit_pitch 2.0
-set mirror_pitch 2.5
 set track_pitch 0.6
 set track_width 0.3
 set stub_width 0.26
-set nfet_row 7.3
-set pfet_row 16.4
-set strip_y 6.685
-set vdd_rail 20.2
-set row_width 44.2
 set cap_size 24
-set cap_x 44.2
 set cap_y 0.4
-set cell_width 70.06
+set shift_size 5
 
 # Tracks from the bottom of each channel up
-set base(s) 1.2
-set base(g) 12.3
-set base(p) 19.0
-set tracks(s) {iout ib_tlr g34 ib_tl1 d4 x3 x1 sb sa}
-set tracks(g) {ib_tlr g34 ib_tl1 pd id2 pdb}
-set tracks(p) {id2 g34}
-set ports {vdd vss pd pdb id2 ib_tl1 ib_tlr iout}
+set tracks(s) {iout ib_tlr g34 ib_tl1 d4 x3 x1 sb sa pgate biasp biasn vcore}
+set tracks(g) {ib_tlr g34 ib_tl1 pd id2 pdb pgate biasp biasn}
+set tracks(p) {id2 g34 pgate biasp biasn}
+set ports {vcore vss pd pdb id2 ib_tl1 ib_tlr iout}
 set port_tracks {s,iout s,ib_tlr s,ib_tl1 g,pd g,id2 g,pdb}
+
+# Stack the channels and rows from the vss rail up
+set base(s) 1.2
+set nfet_row [expr {$base(s) + $track_pitch * [llength $tracks(s)] + 0.7}]
+set strip_y [expr {$nfet_row - 0.615}]
+set base(g) [expr {$nfet_row + 5.0}]
+set pfet_row [expr {$base(g) + $track_pitch * [llength $tracks(g)] + 0.5}]
+set base(p) [expr {$pfet_row + 2.6}]
+set vcore_rail [expr {$base(p) + $track_pitch * [llength $tracks(p)]}]
+set row_width [expr {$left + 59.6}]
+set cap_x [expr {$left + 60.0}]
+set cell_width [expr {$cap_x + 25.86}]
 
 proc um {value} {
     return [format %.3fum $value]
@@ -107,12 +110,12 @@ proc nfet_gate {x w net} {
     track_via g $net $x
 }
 
-# Take a pfet source up to the vdd rail, a drain up to its track
+# Take a pfet source up to the vcore rail, a drain up to its track
 proc pfet_up {x w net} {
-    global pfet_row vdd_rail
+    global pfet_row vcore_rail
     set bottom [expr {$pfet_row + $w - 0.1}]
-    if {$net eq "vdd"} {
-        stub $x $bottom [expr {$vdd_rail + 0.3}]
+    if {$net eq "vcore"} {
+        stub $x $bottom [expr {$vcore_rail + 0.3}]
     } else {
         stub $x $bottom [expr {[track_y p $net] + 0.16}]
         track_via p $net $x
@@ -169,12 +172,13 @@ load faite_translinear
 puts "faite_translinear: placing the loop"
 
 # Draw the rails, the tap strip under the nfet row and the n-well
+set well_right [expr {$left + 25.5}]
 rect metal1 0 0 $cell_width 0.6
 tap_strip psubdiff psubdiffcont 0.4 [expr {$cell_width - 0.4}] 0.35 1
-tap_strip psubdiff psubdiffcont 4.0 [expr {$row_width - 0.2}] $strip_y 0
-rect metal1 0 $vdd_rail 12.5 [expr {$vdd_rail + 0.6}]
-tap_strip nsubdiff nsubdiffcont 4.9 12.1 [expr {$vdd_rail + 0.3}] 1
-rect nwell 4.5 [expr {$pfet_row - 0.5}] 12.5 [expr {$vdd_rail + 0.9}]
+tap_strip psubdiff psubdiffcont [expr {$left + 4.0}] [expr {$row_width - 0.2}] $strip_y 0
+rect metal1 0 $vcore_rail $well_right [expr {$vcore_rail + 0.6}]
+tap_strip nsubdiff nsubdiffcont [expr {$left + 4.9}] [expr {$well_right - 0.4}] [expr {$vcore_rail + 0.3}] 1
+rect nwell [expr {$left + 4.5}] [expr {$pfet_row - 0.5}] $well_right [expr {$vcore_rail + 0.9}]
 
 # Place the loop as half units ABCDDCBA between two dummies
 set order {dummy m1 m2 m3 m4 m4 m3 m2 m1 dummy}
@@ -184,7 +188,7 @@ array set unit_drain {m1 x1 m2 ib_tl1 m3 x3 m4 d4}
 set pad 0.645
 for {set i 0} {$i < [llength $order]} {incr i} {
     set unit [lindex $order $i]
-    set x [expr {5.0 + $i * $unit_pitch}]
+    set x [expr {$left + 5.0 + $i * $unit_pitch}]
     nfet x${unit}_$i nfet_01v8 0.5 1 $x
     if {$unit eq "dummy"} {
         gate_tie $x 0.5 1 {-1 1}
@@ -200,7 +204,7 @@ for {set i 0} {$i < [llength $order]} {incr i} {
 }
 
 # Place the cascodes beside the loop
-set x 25.5
+set x [expr {$left + 25.5}]
 foreach {name gate source drain} {xm1c ib_tlr x1 ib_tlr xm3c g34 x3 g34 xm4c g34 d4 iout} {
     nfet $name nfet_01v8_lvt 4 0.5 $x
     nfet_down [expr {$x - 0.395}] $source
@@ -210,7 +214,7 @@ foreach {name gate source drain} {xm1c ib_tlr x1 ib_tlr xm3c g34 x3 g34 xm4c g34
 }
 
 # Place the sa diode
-set x 31.7
+set x [expr {$left + 31.7}]
 nfet xmsa nfet_01v8_lvt 4 1 $x
 nfet_down [expr {$x - $pad}] vss
 nfet_down [expr {$x + $pad}] sa
@@ -218,29 +222,70 @@ gate_tie $x 4 1 {1}
 
 # Place the follower and the power-down clamps
 foreach {name l x gate drain} {xmf 4 35.5 ib_tl1 sb xmcg 2 39.6 pd g34 xmcd 2 42.6 pd ib_tl1} {
+    set x [expr {$left + $x}]
     nfet $name nfet_01v8 0.42 $l $x
     nfet_down [expr {$x - $l / 2.0 - 0.145}] vss
     nfet_down [expr {$x + $l / 2.0 + 0.145}] $drain
     nfet_gate $x 0.42 $gate
 }
 
-# Place the ID2 mirror and its clamp in the n-well
-set x 6.0
-foreach {name type w source drain gate} {
-    xmp1 pfet_01v8 2 vdd id2 id2
-    xmp2 pfet_01v8 2 g34 vdd id2
-    xmcp pfet_01v8_hvt 0.42 vdd id2 pdb
+# Place the ID2 mirror's level shift and its bias on the right of the nfet row
+foreach {name type w l x gate source drain} {
+    xmsh nfet_01v8_lvt 4 0.5 45.2 id2 pgate vcore
+    xmbr nfet_01v8 1 1 47.5 ib_tlr sa biasp
+    xmbn nfet_01v8 1 4 51.0 biasn vss biasn
+    xmsb nfet_01v8 1 4 56.0 biasn vss pgate
 } {
-    pfet $name $type $w 1 $x
-    pfet_up [expr {$x - $pad}] $w $source
-    pfet_up [expr {$x + $pad}] $w $drain
-    pfet_gate $x $gate
-    set x [expr {$x + $mirror_pitch}]
+    set x [expr {$left + $x}]
+    set side [expr {$l / 2.0 + 0.145}]
+    nfet $name $type $w $l $x
+    nfet_down [expr {$x - $side}] $source
+    nfet_down [expr {$x + $side}] $drain
+    nfet_gate $x $w $gate
 }
 
-puts "faite_translinear: placing the MIM capacitor"
+# Place the ID2 mirror, the bias mirror and the clamps in the n-well
+# Each centre is half of each channel length plus 1.5 um from the last.
+set x [expr {$left + 6.0}]
+set last_l 1
+foreach {name type w l source drain gate} {
+    xmp1 pfet_01v8 2 1 vcore id2 pgate
+    xmp2 pfet_01v8 2 1 g34 vcore pgate
+    xmcp pfet_01v8_hvt 0.42 1 vcore id2 pdb
+    xmcm pfet_01v8 0.42 0.5 pgate vcore pdb
+    xmbp pfet_01v8 1 4 vcore biasp biasp
+    xmbq pfet_01v8 1 4 biasn vcore biasp
+} {
+    set x [expr {$x + ($last_l + $l) / 2.0 + ($name eq "xmp1" ? -1.0 : 1.5)}]
+    set side [expr {$l / 2.0 + 0.145}]
+    pfet $name $type $w $l $x
+    pfet_up [expr {$x - $side}] $w $source
+    pfet_up [expr {$x + $side}] $w $drain
+    pfet_gate $x $gate
+    set last_l $l
+}
 
-# Place the MIM capacitor right of the devices
+puts "faite_translinear: placing the MIM capacitors"
+
+# Place the shift bypass capacitor right of the n-well, above the gate channel
+set shift_x [expr {$well_right + 5.0}]
+set shift_y $pfet_row
+box values [um $shift_x] [um $shift_y] [um $shift_x] [um $shift_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcsh w $shift_size l $shift_size
+
+# Take its top plate to the pgate track and its bottom plate down to the id2 track
+set x [expr {$shift_x - 1.6}]
+set y [track_y g pgate]
+set top [expr {$shift_y + $shift_size / 2.0}]
+rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+rect metal4 [expr {$x - 0.2}] [expr {$top - 0.2}] [expr {$shift_x + 0.6}] [expr {$top + 0.2}]
+via3 $x $y
+track_via g pgate $x via2
+set x [expr {$shift_x + $shift_size / 2.0}]
+rect metal3 [expr {$x - 0.3}] [expr {[track_y g id2] - 0.2}] [expr {$x + 0.3}] [expr {$shift_y + 0.2}]
+track_via g id2 $x via2
+
+# Place the loop's MIM capacitor right of the devices
 # Its capm starts at the top of the vss rail, because capm.10 forbids a capm edge across tap, li or metal1.
 box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w $cap_size l $cap_size
@@ -266,6 +311,16 @@ jumper 0.8 ib_tlr {s g}
 jumper 1.6 g34 {s g p}
 jumper 2.4 ib_tl1 {s g}
 jumper 3.2 id2 {g p}
+jumper 4.0 pgate {s g p}
+jumper 4.8 biasp {s g p}
+jumper 5.6 biasn {s g p}
+
+# Take the vcore track up to the rail
+set y [track_y s vcore]
+rect metal3 6.2 [expr {$y - 0.2}] 6.6 [expr {$vcore_rail + 0.5}]
+track_via s vcore 6.4 via2
+via1 6.4 [expr {$vcore_rail + 0.3}]
+via2 6.4 [expr {$vcore_rail + 0.3}]
 
 # Draw each track over its vias, port tracks from the left edge
 foreach key [array names spans] {
@@ -285,7 +340,7 @@ set index 1
 foreach port $ports {
     switch $port {
         vss { set layer metal1; set y 0.3 }
-        vdd { set layer metal1; set y [expr {$vdd_rail + 0.3}] }
+        vcore { set layer metal1; set y [expr {$vcore_rail + 0.3}] }
         pd - pdb - id2 { set layer metal2; set y [track_y g $port] }
         default { set layer metal2; set y [track_y s $port] }
     }
