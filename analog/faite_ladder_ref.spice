@@ -1,32 +1,48 @@
 * FAITE ladder reference loop
-.subckt faite_ladder_ref vdd vss pd pdb vref ib_ladref fb rtop ifoot
+.subckt faite_ladder_ref vcore vss pd pdb vref ib_ladref fb rtop ifoot
 
-* OTA bias, 100 nA in, 50 nA to the tail
-XMbias1 ib_ladref ib_ladref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, half of the pin current
-XMbias2 ib_ladref ib_ladref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, other half
-XMcopy nb ib_ladref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 50 nA
+* bias, 100 nA in
+XMbias1 ib_ladref ib_ladref vcore vcore sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, half of the pin current
+XMbias2 ib_ladref ib_ladref vcore vcore sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, other half
+XMcopy nb ib_ladref vcore vcore sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of a unit, about 10 nA
 XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference
 XMtail ntail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as XMnd
+XMvbias vb ib_ladref vcore vcore sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMcopy, into XMvb
 
-* self-cascode input pair, output on the fb side
-* The pair is NMOS low VT, because a PMOS pair at 0.6 V leaves its tail no room at ss_cold
-* and the follower gate sits near 1.2 V, above any PMOS pair output.
-XMa xa vref ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ weak inversion, 32 um2 for matching
-XMat na vref xa vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ four times the bottom W/L, raises the output resistance
-XMb xb fb ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XMa
-XMbt vg fb xb vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ matches XMat
+* self-cascode input pair, output on the vref side
+* The pair is NMOS low VT, because a PMOS pair at 0.6 V leaves its tail no room at ss_cold.
+* The pass device inverts, so fb drives the diode side of the load.
+XMa xa vref ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, 32 um2 for matching
+XMat vg vref xa vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ 64 times the bottom W/L, raises the output resistance
+XMb xb fb ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMa
+XMbt na fb xb vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ matches XMat
 
 * self-cascode mirror load
-XMc xc2 na vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for gain
-XMct na na xc2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen times the bottom W/L
-XMd xd2 na vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMc
-XMdt vg na xd2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMct
+XMc xc2 na vcore vcore sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT at low density, so na sits near vg
+XMct na na xc2 vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 times the bottom W/L, small area keeps the mirror pole high
+XMd xd2 na vcore vcore sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMc
+XMdt vg na xd2 vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMct
 
 * dominant pole
-XCc vg vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF
+* The capacitor returns to vcore, so the pass gate follows rail ripple above the loop's crossing.
+XCc vg vcore sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF, crossing near 20 kHz
 
-* follower that sets vref on R0
-XMpass dp vg rtop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VT leaves the OTA output room at ss_cold
+* pass device and its copy
+* A PMOS pass device replaces the nfet follower and its pfet diode. At 1.37 V and ss_cold even a
+* weak-inversion diode took 0.66 V and left the follower 0.1 V, while the pass device keeps 0.77 V
+* and its copy sits at almost the same drain level.
+XPb xp vg vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion holds the stage gain to about 4 for the phase margin
+XPt rtop vg xp vcore sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 times the bottom W/L
+XPbc xc vg vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XPb
+XPtc g vg xc vcore sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPt
+
+* start-up kick
+* The OTA slews the pass gate from vcore at about 3 mV/us, so XMk adds 80 nA until the copy
+* current lifts g and XMkn pulls kg low.
+XMkp kg ib_ladref vcore vcore sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMcopy, about 10 nA
+XMkn kg g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns XMkp once the copy carries a few percent of I_R
+XMk vg kg kk vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMkl kk nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight times XMnd, limits the kick
 
 * R0, 150 units to vss
 XR1 rtop r1 vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ project unit
@@ -180,24 +196,40 @@ XR148 r147 r148 vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ project unit
 XR149 r148 r149 vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ project unit
 XR150 r149 vss vss sky130_fd_pr__res_high_po w=0.69 l=15.9 $ project unit
 
-* PMOS self-cascode mirror, R0 current to the copy branch
-XPb xp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long bottom device sets the ratio
-XPt dp dp xp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 32 times the bottom W/L, so the bottom device keeps about 0.15 V
-XPbc xc dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XPb
-XPtc g dp xc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XPt
+* foot sink, regulated cascode
+* A plain mirror loses about 1% at a 0.15 V foot at 100 C in weak inversion, so the output
+* cascode is driven to hold XNbs at XNb's drain level.
+XNb xn g vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regular VT under a low-VT top holds xn near 0.1 V
+XNt g g xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets xn from the threshold difference
+XNbs xs g vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XNb
+XNts ifoot gc xs vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide, carries I_R with 30 mV across it
 
-* NMOS self-cascode mirror to the ladder foot
-XNb xn g vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long bottom device sets the ratio
-XNt g g xn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ low VT centres the diode in the foot range
-XNbs xs g vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XNb
-XNts ifoot g xs vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ saturated down to 0.2 V
+* common-gate amplifier, xs onto xn
+* The sensing devices are NMOS, because a pfet's gate-to-well capacitance on xs carries vcore
+* ripple straight into ifoot.
+XMvb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of XMs, 2 to 13 nA a side
+XMs ms vb xs vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, for offset
+XMst ds vb ms vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 times the bottom W/L, for gain
+XMn mn vb xn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMs
+XMnt gc vb mn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMst
+XPms ps ds vcore vcore sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, inverts xs into gc
+XPmst ds ds ps vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 times the bottom W/L, for gain
+XPmn pn ds vcore vcore sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XPms
+XPmnt gc ds pn vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XPmst
+XCgc gc vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, dominant pole of the foot loop
+XCg g vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, shunts ripple from the copy's drain
 
 * power-down clamps
-XMpdb ib_ladref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, long L for low leakage
+* Diode nodes left to drain through subthreshold current drew about 1 nA for tens of
+* microseconds after pd, so na and ds are clamped to vcore as well.
+XMpdb ib_ladref pdb vcore vcore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, long L for low leakage
 XMpdt nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the tail off
-XMpdg vg pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the follower off
-XMpdp dp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the copy branch off
+XMpdg vg pdb vcore vcore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the pass device and its copy off
+XMpda na pdb vcore vcore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ load diode
 XMpdn g pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ releases ifoot
+XMpdc gc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the foot cascode off
+XMpdv vb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the common-gate pair off
+XMpds ds pdb vcore vcore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ amplifier's mirror diode
 
 * estimated wire loads
 Cwire_vg vg vss 5f

@@ -1,9 +1,12 @@
 ladder reference loop gain, R0 current and foot copy
 .include analog/faite_ladder_ref.spice
 
-* supplies and control
+.param vac=1 iac=0
+
+* core rail, and logic levels from vdd
+Vcore vcore 0 1.4
+Vsup vcore vcore_ref 0
 Vdd vdd 0 {vdd}
-Vsup vdd vdd_ref 0
 * power-down from 0 to 20 us in the transient only
 Vpd pd_src 0 pulse(0 {vdd} 0 1n 1n 20u 1)
 Rpd pd_src pd 1k
@@ -15,14 +18,13 @@ Vref vref_src 0 {vref}
 Rref vref_src vref 10k
 * bias sink, off with pd as faite_bias turns it off
 Ibias ib 0 pulse(100n 0 0 1n 1n 20u 1)
-Rbias ib 0 1G
+Rbias ib 0 1T
 
-* loop opened at fb
-Xref vdd_ref 0 pd pdb vref ib fb rtop ifoot faite_ladder_ref
-Lbreak rtop fb 1G
-Cbreak fb inj 1
-Vinj inj 0 dc 0 ac 1
-Rclose rtop fb 1e15
+* loop broken at fb by double injection
+* R0 drives the OTA input from about 1.3 MOhm, so a voltage injection alone reads several degrees high.
+Xref vcore_ref 0 pd pdb vref ib fb rtop ifoot faite_ladder_ref
+Vinj fb rtop dc 0 ac {vac}
+Iinj 0 fb dc 0 ac {iac}
 
 * ladder stand-in, 89 units fed from the servo level
 Vservo feed_src 0 0.75
@@ -122,29 +124,37 @@ Vfoot foot ifoot 0
 
 .control
 set num_threads=1
-save rtop fb foot vsup#branch vfoot#branch xref.vg xref.ntail xref.dp @m.xref.xmpass.msky130_fd_pr__nfet_01v8_lvt[id]
+save rtop fb foot vsup#branch vfoot#branch vinj#branch xref.vg xref.ntail @m.xref.xpt.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * operating point
 op
-let ir = @m.xref.xmpass.msky130_fd_pr__nfet_01v8_lvt[id]
+let ir = abs(@m.xref.xpt.msky130_fd_pr__pfet_01v8_lvt[id])
 let ifo = i(vfoot)
 let ir_na = 1e9*ir
 let ifoot_na = 1e9*ifo
 let copy_err = 100*abs(ifo - ir)/ir
 let tail_v = v(xref.ntail)
-let pass_vds = v(xref.dp) - v(rtop)
+let pass_vsd = 1.4 - v(rtop)
 echo "rtop_v = $&v(rtop)"
 echo "foot_v = $&v(foot)"
 echo "vg_v = $&v(xref.vg)"
 echo "tail_v = $&tail_v"
-echo "pass_vds_v = $&pass_vds"
+echo "pass_vsd_v = $&pass_vsd"
 echo "i_r_na = $&ir_na"
 echo "ifoot_na = $&ifoot_na"
 echo "copy_error_pct = $&copy_err"
 
-* loop gain, opened at fb
+* loop gain, voltage then current injection
 ac dec 20 10 100meg
-let tloop = -v(rtop)/v(fb)
+let tv = -v(rtop)/v(fb)
+set voltage_run = $curplot
+alterparam vac = 0
+alterparam iac = 1
+reset
+ac dec 20 10 100meg
+let ti = i(vinj)/(1 - i(vinj))
+let tv = {$voltage_run}.tv
+let tloop = (tv*ti - 1)/(tv + ti + 2)
 let mag = db(tloop)
 let ph = 180/pi*cph(tloop)
 let unity_gain_hz = -1
@@ -160,49 +170,55 @@ if unity_gain_hz > 0 & phase_ugf < 900
 else
   echo "error: no unity-gain crossing"
 end
+alterparam vac = 0
+alterparam iac = 0
+reset
 
-* copy error over the foot range, 0.2 to 0.65 V
-dc vservo 0.5 1.1 0.005
-let err = 100*abs(i(vfoot) - @m.xref.xmpass.msky130_fd_pr__nfet_01v8_lvt[id])/@m.xref.xmpass.msky130_fd_pr__nfet_01v8_lvt[id]
-let err_low = -1
-let err_high = -1
-meas dc err_low find err when v(foot)=0.2
-meas dc err_high find err when v(foot)=0.65
-if err_low >= 0 & err_high >= 0
-  echo "copy_error_foot_020_pct = $&err_low"
-  echo "copy_error_foot_065_pct = $&err_high"
+* copy error over the foot range, 0.15 to 0.7 V
+dc vservo 0.4 1.15 0.005
+let ir_sweep = abs(@m.xref.xpt.msky130_fd_pr__pfet_01v8_lvt[id])
+let err = 100*abs(i(vfoot) - ir_sweep)/ir_sweep
+let copy_error_foot_015_pct = -1
+let copy_error_foot_070_pct = -1
+meas dc copy_error_foot_015_pct find err when v(foot)=0.15
+meas dc copy_error_foot_070_pct find err when v(foot)=0.7
+if copy_error_foot_015_pct >= 0 & copy_error_foot_070_pct >= 0
+  echo "copy_error_foot_015_pct = $&copy_error_foot_015_pct"
+  echo "copy_error_foot_070_pct = $&copy_error_foot_070_pct"
 else
-  echo "error: foot sweep missed 0.2 or 0.65 V"
+  echo "error: foot sweep missed 0.15 or 0.7 V"
 end
 
-* close the loop for the transient
-alter rclose 1
-alter cbreak 1e-15
-
-* power-down, enable at 20 us, settling
+* power-down, enable at 20 us, settling of I_R to 1%
 * Gear integration, because trapezoidal leaves a false supply current after the pd edge.
 option method=gear
-tran 50n 150u
+save rtop vsup#branch vfoot#branch @m.xref.xpt.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 100n 1.02m
+let ir_t = abs(@m.xref.xpt.msky130_fd_pr__pfet_01v8_lvt[id])
 let pd_supply = -1
 let pd_foot = -1
-let rtop_final = -1
-let vdd_avg = -1
+let ir_final = -1
+let supply_avg = -1
+let foot_avg = -1
 meas tran pd_supply find i(vsup) at=18u
 meas tran pd_foot find i(vfoot) at=18u
-meas tran rtop_final find v(rtop) at=150u
-meas tran vdd_avg avg i(vsup) from=130u to=150u
-let err_t = abs(v(rtop) - rtop_final) - 1e-3*rtop_final
+meas tran ir_final avg ir_t from=0.92m to=1.02m
+meas tran supply_avg avg i(vsup) from=0.92m to=1.02m
+meas tran foot_avg avg i(vfoot) from=0.92m to=1.02m
+let err_t = abs(ir_t - ir_final) - 0.01*ir_final
 let t_settle = -1
 meas tran t_settle when err_t=0 cross=last
-if t_settle > 20u & vdd_avg > 0
+if t_settle > 20u & supply_avg > 0
   let pdna = 1e9*abs(pd_supply)
   let pdfoot = 1e9*abs(pd_foot)
   let settle = 1e6*(t_settle - 20u)
-  let supply = 1e6*vdd_avg
+  let supply = 1e6*supply_avg
+  let overhead = 1e9*(supply_avg - ir_final - foot_avg)
   echo "pd_supply_na = $&pdna"
   echo "pd_ifoot_na = $&pdfoot"
   echo "settle_us = $&settle"
   echo "supply_ua = $&supply"
+  echo "overhead_na = $&overhead"
 else
   echo "error: transient did not settle"
 end
