@@ -4,10 +4,8 @@
 * pass device and its mirror diode
 * The error amplifier's current sets the diode, so the pass gate is held to vdd by the diode and by the
 * pass device's own gate capacitance, and ripple on vdd does not reach its gate-source voltage.
-XPASS vp pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 8 uA with 0.22 V across at ss_cold, gate area small for the pg pole
+XPASS vcore pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 8 uA with 0.22 V across at ss_cold, gate area small for the pg pole
 XMD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/45 of the pass current, within the power budget at 8 uA
-* The strap is the metal from the pass device to the rail. The loop bench breaks the loop across it.
-RSTRAP vp vcore sky130_fd_pr__res_generic_m4 w=2 l=2
 
 * output transconductor into the diode
 XM5 m5 x s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak inversion at 20 to 170 nA

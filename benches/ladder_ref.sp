@@ -198,7 +198,7 @@ compose rtop values $rtops
 compose vref values $vrefs
 setscale temperature
 wrdata ladder_ref_offset.txt vcore rtop vref
-echo "offset_mv = $&offset_worst"
+
 echo "copy_error_pct = $&copy_worst"
 echo "rtop_per_vcore = $&rtop_ripple_worst"
 echo "ifoot_relative_per_vcore = $&ifoot_ripple_worst"

@@ -27,10 +27,11 @@ rtap4 tap_s tap4 1k
 rtap5 tap_s tap5 1k
 
 * front end and translinear cell, wired as in the top level
-xbias vdd 0 iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring faite_bias
-xladref vdd 0 pd pdb vref ib_ladref rtop rtop foot faite_ladder_ref
-xservo vdd 0 pd pdb ib_servo vga gl gl faite_servo
-xladder vdd 0 pd pdb gl foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+xbias vdd vcore 0 iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
+xladref vcore 0 pd pdb vref ib_ladref rtop rtop foot faite_ladder_ref
+xservo vcore 0 pd pdb ib_servo vga gl gl faite_servo
+xladder vdd vcore 0 pd pdb gl foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+rib_rail vcore ib_rail 10meg
 xpair 0 vga vtap id2 faite_pair
 xtl vcore 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
 rib_ring ib_ring 0 1meg
@@ -67,12 +68,9 @@ while index < points
   let index = index + 1
 end
 
-* table and the smallest ratio to 4kT/q
+* table for the headroom measurement
 settype temperature temperature
 setscale temperature
 wrdata mb_headroom.txt vds kt
-let ratio = vds/(4*kt)
-let worst = vecmin(ratio)
-echo "vds_over_4kt = $&worst"
 .endc
 .end

@@ -236,7 +236,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp={temp}
+* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
+* state 2 ms after a power-up with pd low, which is checked by vcore.
+optran 1 1 1 1u 2m 0
 op
+if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
+  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
+  quit
+end
 print i(vmeas) > noise_op.txt
 noise v(nout) iin dec 10 {low:g} {high:g} 1
 setplot noise1
@@ -329,10 +336,11 @@ class Runs:
         """DC temperature sweeps of the whole macro at each code, with its ammeters."""
         folder = self.folder / name
         sweeps = []
+        # Sweep from hot to cold, because Newton does not find the enabled state at ss, -20 C from scratch
         for code in codes:
             alters = "\n".join(f"alter vtap{bit} dc = {self.setup['vdd'] if code >> bit & 1 else 0}"
                                for bit in range(6))
-            sweeps.append(CHAIN_SWEEP.format(alters=alters, start=sweep[0], stop=sweep[1], step=sweep[2],
+            sweeps.append(CHAIN_SWEEP.format(alters=alters, start=sweep[1], stop=sweep[0], step=-sweep[2],
                                              code=code))
         if header is not None:
             folder.mkdir(parents=True, exist_ok=True)
@@ -345,7 +353,9 @@ class Runs:
         for code in codes:
             temps, values = columns(folder / f"chain_c{code}.txt", "temp-sweep",
                                     ["i(vi1)", "i(vid2)", "i(vid1)", "i(viref)", "i(vmeas)", "dv"])
-            tables[code] = dict(zip(("i1", "id2", "id1", "iref", "iout", "dv"), values), temps=temps)
+            rising = np.argsort(temps)
+            tables[code] = dict(zip(("i1", "id2", "id1", "iref", "iout", "dv"), (value[rising] for value in values)),
+                                temps=temps[rising])
         return tables
 
     def leakage(self):
@@ -378,7 +388,8 @@ class Runs:
         folder = self.folder / f"noise_{label(temp_c)}"
         deck = NOISE_DECK.format(**self.common, top=self.top, taps=tap_lines(code, self.setup["vdd"]),
                                  temp=temp_c, code=code, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1])
-        bench.run_deck(folder, "noise", deck, ["noise_op.txt", "noise_spectrum.txt", "noise_total.txt"])
+        bench.run_deck(folder, "noise", deck, ["noise_op.txt", "noise_spectrum.txt", "noise_total.txt"],
+                       operating_point=False)
         iout = scalars(folder / "noise_op.txt").get("i(vmeas)")
         if iout is None or not iout > 0:
             raise edges.MeasurementError(f"no positive IOUT in {folder}/noise_op.txt")

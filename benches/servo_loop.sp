@@ -5,12 +5,13 @@ servo loop gain by double injection at the servo output, with the gate-line load
 .include analog/faite_ladder.spice
 .include analog/faite_pair.spice
 .include analog/faite_translinear.spice
+.include analog/faite_rail.spice
 
 .param tapbit0=1 tapbit4=1 tapbit5=1 vac=1 iac=0
 
-* supplies and control
+* supplies and control; the servo's core rail current is read in Vsup
 Vdd vdd 0 {vdd}
-Vsup vdd vdd_servo 0
+Vsup vcore vcore_servo 0
 * power-down from 0 to 20 us in the transient only
 Vpd pd_src 0 pulse(0 {vdd} 0 1n 1n 20u 1)
 Rpd pd_src pd 1k
@@ -33,20 +34,22 @@ rtap3 zero tap3 1k
 rtap4 tap4_s tap4 1k
 rtap5 tap5_s tap5 1k
 
-* the servo's own load: bias, pair, ladder and its reference, translinear input
-xbias vdd 0 iref pd pdb_bias inp ib_tl1 ib_tlr ib servo_ib_ladref ib_ring faite_bias
-xladref vdd 0 pd pdb vref servo_ib_ladref rtop rtop foot faite_ladder_ref
+* the core rail, and the servo's own load: bias, pair, ladder and its reference, translinear input
+xrail vdd 0 pd pdb vref ib_rail vcore faite_rail
+xbias vdd vcore 0 iref pd pdb_bias inp ib_tl1 ib_tlr ib servo_ib_ladref ib_ring ib_rail faite_bias
+xladref vcore 0 pd pdb vref servo_ib_ladref rtop rtop foot faite_ladder_ref
 Vladder gl ltop 0
-xladder vdd 0 pd pdb ltop foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+xladder vdd vcore 0 pd pdb ltop foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
 xpair 0 inp vtap id2 faite_pair
-xtl vdd 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
-xload iout iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtl vcore 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
+vring ring 0 {2*vref}
+xload iout iout ring ring sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rib_ring ib_ring 0 1meg
 
 * servo, with the injection between its output stage (out) and the gate line (gl)
 * Every path through the servo's output passes the break: its own inverting input and the ladder,
 * pair and MA's diode back to its non-inverting input.
-Xservo vdd_servo 0 pd pdb ib inp gl out faite_servo
+Xservo vcore_servo 0 pd pdb ib inp gl out faite_servo
 Vinj gl out dc 0 ac {vac}
 Iinj 0 gl dc 0 ac {iac}
 
@@ -54,10 +57,19 @@ Iinj 0 gl dc 0 ac {iac}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inp out gl vtap foot vsup#branch vladder#branch vinj#branch xservo.tail xservo.nm
+save inp out gl vtap foot vcore vsup#branch vladder#branch vinj#branch xservo.tail xservo.nm
 
 * operating point at tap 49
+* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
+* state 2 ms after a power-up with pd low, and vcore is checked against its 1.4 V.
+optran 1 1 1 1u 2m 0
 op
+let vcore_v = v(vcore)
+echo "vcore_v = $&vcore_v"
+if abs(vcore_v - 1.4) > 0.02
+  echo "error: vcore at $&vcore_v V, not the core rail's 1.4 V"
+  quit
+end
 let off = 1000*abs(v(inp) - v(gl))
 let vpair = v(xservo.nm) - v(xservo.tail)
 let vtail = v(xservo.tail)

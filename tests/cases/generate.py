@@ -123,6 +123,23 @@ def rejection_records():
     write_text("rejection_garbled.txt", "\n".join(text), "a number made unreadable")
 
 
+def headroom_records():
+    """MB's drain-source voltage falling from 0.30 V at -20 C to 0.20 V at 100 C, and an offset table."""
+    temps = np.arange(-20.0, 101.0, 10.0)
+    vds = 0.30 - 0.10 * (temps + 20) / 120
+    kt = 8.617333e-5 * (temps + 273.15)
+    write_wave("mb_headroom_good.txt", {"temperature": temps, "vds": vds, "kt": kt})
+    short = temps <= 60
+    write_wave("mb_headroom_short.txt", {"temperature": temps[short], "vds": vds[short], "kt": kt[short]})
+    write_wave("ladder_ref_offset_good.txt", {"temperature": np.array([-20.0, -20.0, 100.0, 100.0]),
+                                              "vcore": np.array([1.37, 1.43, 1.37, 1.43]),
+                                              "rtop": np.array([0.5996, 0.5999, 0.6007, 0.6011]),
+                                              "vref": np.full(4, 0.6)})
+    write_wave("ladder_ref_offset_cold.txt", {"temperature": np.array([-20.0, -20.0]),
+                                              "vcore": np.array([1.37, 1.43]),
+                                              "rtop": np.array([0.5996, 0.5999]), "vref": np.full(2, 0.6)})
+
+
 def main():
     # Write the ring records
     write_wave("ring_clean.txt", ring())
@@ -152,8 +169,9 @@ def main():
     chain_sweeps()
     noise_records()
 
-    # Write the supply rejection records
+    # Write the supply rejection, headroom and offset records
     rejection_records()
+    headroom_records()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Supply sensitivity and ripple of the whole chain"""
+
+import concurrent.futures
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import arrhenius as macro_runs  # noqa: E402
+from faite import arrhenius, bench, edges, netlist, supply  # noqa: E402
+
+WORKERS = int(os.environ.get("FAITE_WORKERS", 2))
+
+# the 0.2 eV tap of each process, as the arrhenius trim chose it on the core rail
+TAP_0P2 = {"tt": 48, "ss": 47, "ff": 49}
+TAPS = ("0p2", 0)
+SUPPLIES = (1.62, 1.98)
+
+# ring frequency at the 0.2 eV tap and 27 C, the change of ln f per code, and each process's factor
+F_27C_HZ = 600.0
+LN_F_PER_CODE = 0.0996
+PROCESS_FACTOR = {"tt": 0.92, "ss": 0.8, "ff": 2.7}
+
+# Whole macro: IOUT settles within a few ms of enable at every corner, and within a few periods
+ENABLE_S = 100e-6
+SETTLE_S = 3e-3
+SETTLE_PERIODS = 3
+PERIODS = 3
+STEPS_PER_PERIOD = 100
+DRIFT = 1e-3
+
+# Ripple: 50 mV of sine, or a step of 100 mV across the corner's supply
+RIPPLE_V = 0.05
+STEP_V = 0.1
+RIPPLE_HZ = (1e4, 1e5, 1e6, 1e7)
+RIPPLE_STEPS = 40
+FAST_STEPS = 20
+RIPPLE_SETTLE_S = 300e-6
+RIPPLE_SPAN_S = 100e-6
+STEP_AT_S = 50e-6
+
+# Ring alone at two fixed currents; the slow ring takes ripple up to 1 MHz, since at 10 MHz a few of its
+# 1.7 ms periods need millions of steps
+RING_CURRENTS = {"3p5na": 3.5e-9, "167na": 167e-9}
+RING_RIPPLE_LIMIT_HZ = {"3p5na": 1e6, "167na": 1e7}
+RING_HZ_PER_A = 170e9
+RING_ENABLE_S = 20e-6
+RING_SETTLE_S = 1e-3
+RING_PERIODS = 4
+
+FRONT_DECK = """* FAITE front end at {temp} C, tap {code}, {case}
+.include {header}
+.include {netlist}
+.include {top}
+
+* supply with its ripple or step, and bench references
+vsup vdd 0 {supply}
+iin 0 iref {iref}
+rin iref 0 1g
+vvref vref_s 0 {vref}
+rvref vref_s vref 10k
+
+* enabled, tap pins from logic on the same supply
+vpd pd 0 0
+{taps}
+
+xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
+rfout fout 0 1meg
+
+* the ring's input diode on a rail at twice vref, and the nfet diode of its bias input
+vrail rail 0 {{2*{vref}}}
+xd1 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xd2 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xd3 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xd4 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnb xdut.ib_ring xdut.ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+vmeas iload xdut.iout 0
+
+.option method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
+* state 2 ms after a power-up with pd low, which is checked by vcore.
+optran 1 1 1 1u 2m 0
+op
+if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
+  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
+  quit
+end
+{analysis}
+.endc
+.end
+"""
+
+RING_DECK = """* FAITE ring alone on the core rail at {temp} C, {current} A, {case}
+.include {header}
+.include {netlist}
+
+* supply with its ripple or step, and bench references
+vsup vdd 0 {supply}
+iin 0 iref {iref}
+rin iref 0 1g
+vvref vref_s 0 {vref}
+rvref vref_s vref 10k
+vpd pd_s 0 {enable}
+rpd pd_s pd 1k
+
+* bias, core rail and ring as the macro wires them, IOUT from a bench current
+xbias vdd vcore 0 iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
+xrail vdd 0 pd pdb vref ib_rail vcore faite_rail
+xring vdd vcore 0 pd pdb vref iout ib_ring fout faite_ring
+bout iout 0 i = {current} - v(iout)/1e9
+rout iout 0 1e9
+xma vga vga 0 0 sky130_fd_pr__nfet_01v8 w=11 l=1 nf=2 ad=1.6 as=3.2 pd=6.1 ps=12.2
+rtl1 ib_tl1 0 10meg
+rtlr ib_tlr 0 10meg
+rservo ib_servo 0 10meg
+
+* clock-buffer input and wire
+xloadn fout_b fout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+cwire fout 0 20f
+{hold}
+.option method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{check}{analysis}
+.endc
+.end
+"""
+
+
+def guess_hz(process, temp_c, code):
+    """Ring frequency expected at a tap, from the 0.2 eV tap's Arrhenius line and the change per code."""
+    x = arrhenius.reciprocal_kt([temp_c, 27.0])
+    f_0p2 = F_27C_HZ * PROCESS_FACTOR.get(process, 1.0) * np.exp(-0.2 * (x[0] - x[1]))
+    per_code = LN_F_PER_CODE * (27.0 + arrhenius.KELVIN) / (temp_c + arrhenius.KELVIN)
+    return float(f_0p2 * np.exp(per_code * (TAP_0P2[process] - code)))
+
+
+def tap_code(process, tap):
+    return TAP_0P2[process] if tap == "0p2" else tap
+
+
+def tap_lines(code):
+    """Tap pins from logic on the macro's own supply, so that a set pin carries vdd's ripple."""
+    return "\n".join(f"rtap{bit} {'vdd' if code >> bit & 1 else 0} tap{bit} 1k" for bit in range(6))
+
+
+def macro_frequency(setup, folder, code, vdd, expected):
+    """Ring frequency of the whole macro at one tap and supply, timed at ring node n3 once IOUT has settled."""
+    f = expected
+    settle = max(SETTLE_S, SETTLE_PERIODS / f)
+    for attempt in range(4):
+        stop = ENABLE_S + settle + (2 * PERIODS + 1) / f
+        deck = macro_runs.DECK.format(temp=setup["temp"], code=code, header=setup["header"],
+                                      netlist=setup["netlist"], root=ROOT, vdd=vdd, iref=setup["iref"],
+                                      vref=setup["vref"], enable=ENABLE_S, taps=tap_lines(code),
+                                      step=f"{1 / f / 1200:.3e}", stop=f"{stop:.4e}",
+                                      maxstep=f"{1 / f / STEPS_PER_PERIOD:.3e}", out="ring_node.txt")
+        bench.run_deck(folder, "run", deck, ["ring_node.txt"], operating_point=False)
+        columns = edges.read_wave(folder / "ring_node.txt")
+        time, node = columns["time"], edges.wave_column(columns, "n3")
+        level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+        crossings = edges.rising_crossings(time, node, level)
+        late = crossings[crossings > ENABLE_S + settle]
+        if late.size >= 2 * PERIODS + 1:
+            measured = (late[-1] - late[0]) / (late.size - 1)
+            if 0.5 < measured * f < 2:
+                try:
+                    return arrhenius.frequency(time, node, level, periods=PERIODS, tolerance=DRIFT)
+                except arrhenius.NotSettled as error:
+                    print(f"supply: tap {code} at {vdd} V: {error}; running longer", flush=True)
+                    settle *= 2
+                    continue
+            f = 1 / measured
+        elif crossings.size >= 3:
+            f = 1 / float(np.median(np.diff(crossings[-3:])))
+        else:
+            f /= 3
+        settle = max(settle, SETTLE_PERIODS / f)
+        print(f"supply: tap {code} at {vdd} V ran near {f:.4g} Hz, running again", flush=True)
+    raise bench.SimulationError(f"no settled ring frequency at tap {code} and {vdd} V")
+
+
+def sensitivity(setup):
+    """ln f of the whole macro at 1.98 V against 1.62 V, at the 0.2 eV tap and at tap 0."""
+    process = setup["process"]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for tap in TAPS:
+            code = tap_code(process, tap)
+            expected = guess_hz(process, setup["temp"], code)
+            for vdd in SUPPLIES:
+                folder = setup["folder"] / f"tap{code}_v{vdd:.2f}".replace(".", "p")
+                jobs[tap, vdd] = pool.submit(macro_frequency, setup, folder, code, vdd, expected)
+        found = {key: job.result() for key, job in jobs.items()}
+
+    shifts = {}
+    for tap in TAPS:
+        code = tap_code(process, tap)
+        low, high = (found[tap, vdd] for vdd in SUPPLIES)
+        shifts[tap] = supply.log_shift(low, high)
+        print(f"f_hz_tap{code}_1p62 = {low:.7g}")
+        print(f"f_hz_tap{code}_1p98 = {high:.7g}")
+        print(f"lnf_shift_tap{code} = {shifts[tap]:.6g}")
+    _, worst = supply.largest(shifts)
+    print(f"lnf_shift = {worst:.6g}")
+
+
+def supply_source(setup, case, step_at=STEP_AT_S):
+    """The supply's source for a case: steady, a sine of RIPPLE_V at a frequency, or a step of STEP_V."""
+    vdd = setup["vdd"]
+    if case == "steady":
+        return f"dc {vdd} ac 1"
+    if case == "step":
+        low, high = vdd - STEP_V / 2, vdd + STEP_V / 2
+        return f"pwl(0 {low} {step_at:.6e} {low} {step_at + 10e-9:.6e} {high})"
+    return f"dc {vdd} sin({vdd} {RIPPLE_V} {float(case)} 0 0 0)"
+
+
+def step_for(case):
+    if case in ("steady", "step"):
+        return 1 / (RIPPLE_HZ[0] * RIPPLE_STEPS)
+    steps = FAST_STEPS if float(case) > 2e6 else RIPPLE_STEPS
+    return 1 / (float(case) * steps)
+
+
+def span_for(case):
+    """Start and length of the span of whole periods that the front end's mean is taken over."""
+    if case == "step":
+        return STEP_AT_S, RIPPLE_SETTLE_S + RIPPLE_SPAN_S - STEP_AT_S, RIPPLE_SETTLE_S + RIPPLE_SPAN_S - STEP_AT_S
+    period = 1 / float(case) if case != "steady" else 1 / RIPPLE_HZ[0]
+    span = max(RIPPLE_SPAN_S, 2 * period)
+    return RIPPLE_SETTLE_S, span, period
+
+
+def front_end(setup, top, code, case):
+    """IOUT into the ring's input diode over time, under one supply case."""
+    folder = setup["folder"] / f"front_tap{code}_{case}"
+    start, span, _ = span_for(case)
+    stop = start + span
+    analysis = (f"tran {step_for(case) / 4:.4e} {stop:.5e} 0 {step_for(case):.4e}\n"
+                "wrdata iout.txt i(vmeas)")
+    deck = FRONT_DECK.format(temp=setup["temp"], code=code, case=case, header=setup["header"],
+                             netlist=setup["netlist"], top=top, supply=supply_source(setup, case),
+                             iref=setup["iref"], vref=setup["vref"], taps=tap_lines(code),
+                             analysis=analysis)
+    bench.run_deck(folder, "front", deck, ["iout.txt"], operating_point=False)
+    columns = edges.read_wave(folder / "iout.txt")
+    return columns["time"], edges.wave_column(columns, "vmeas")
+
+
+def front_transfer(setup, top, code):
+    """Worst frequency of the transfer from vdd to dV, by AC analysis of the front end."""
+    folder = setup["folder"] / f"front_tap{code}_ac"
+    analysis = ("ac dec 20 1k 10meg\n"
+                "let dv_mag = mag(v(xdut.vga) - v(xdut.vtap))\n"
+                "wrdata dv_transfer.txt dv_mag")
+    deck = FRONT_DECK.format(temp=setup["temp"], code=code, case="transfer", header=setup["header"],
+                             netlist=setup["netlist"], top=top, supply=supply_source(setup, "steady"),
+                             iref=setup["iref"], vref=setup["vref"], taps=tap_lines(code),
+                             analysis=analysis)
+    bench.run_deck(folder, "transfer", deck, ["dv_transfer.txt"], operating_point=False)
+    return supply.worst_transfer(*supply.read_magnitude(folder / "dv_transfer.txt", "dv_mag"))
+
+
+RAIL_CHECK = """* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
+* state 2 ms after a power-up with pd low, which is checked by vcore.
+optran 1 1 1 1u 2m 0
+op
+if abs(v(vcore) - 7/3*{vref}) > 0.02
+  echo "error: vcore at $&v(vcore) V, off the core rail's level"
+  quit
+end
+"""
+
+
+def ring_deck(setup, current, case, analysis, hold="", step_at=STEP_AT_S):
+    """The ring-alone deck, enabled at RING_ENABLE_S, or enabled throughout with ring node n1 held."""
+    enable = f"pulse({setup['vdd']} 0 {RING_ENABLE_S} 1n 1n 1 2)" if not hold else "0"
+    check = RAIL_CHECK.format(vref=setup["vref"]) if hold else ""
+    return RING_DECK.format(temp=setup["temp"], current=current, case=case, header=setup["header"],
+                            netlist=setup["netlist"], supply=supply_source(setup, case, step_at),
+                            iref=setup["iref"], vref=setup["vref"], enable=enable, hold=hold,
+                            check=check, analysis=analysis)
+
+
+def ring_transfer(setup, name, current):
+    """Worst frequency of the transfer from vdd to the ring's own rail, ring node n1 held low."""
+    folder = setup["folder"] / f"ring_{name}_ac"
+    analysis = ("ac dec 20 1k 10meg\n"
+                "let rail_mag = mag(v(xring.rail))\n"
+                "wrdata rail_transfer.txt rail_mag")
+    deck = ring_deck(setup, current, "steady", analysis, hold="vhold xring.n1 0 0\n")
+    bench.run_deck(folder, "transfer", deck, ["rail_transfer.txt"], operating_point=False)
+    return supply.worst_transfer(*supply.read_magnitude(folder / "rail_transfer.txt", "rail_mag"))
+
+
+def ring_alone(setup, name, current, case):
+    """Ring frequency at n3 and its extra or missing fout edges, under one supply case."""
+    folder = setup["folder"] / f"ring_{name}_{case}"
+    period = 1 / (RING_HZ_PER_A * current)
+    start = RING_ENABLE_S + RING_SETTLE_S
+    stop = start + (RING_PERIODS + 1.5) * period
+    maxstep = min(step_for(case), period / STEPS_PER_PERIOD)
+    analysis = (f"tran {maxstep / 4:.4e} {stop:.5e} 0 {maxstep:.4e}\n"
+                "wrdata ring.txt v(xring.n3) v(xring.rail) v(fout)")
+
+    # The step comes once the ring has settled, and its frequency is taken from then on
+    deck = ring_deck(setup, current, case, analysis, step_at=start)
+    bench.run_deck(folder, "ring", deck, ["ring.txt"], operating_point=False)
+    columns = edges.read_wave(folder / "ring.txt")
+    time, node = columns["time"], edges.wave_column(columns, "n3")
+    level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+    frequency = supply.mean_frequency(time, node, level, start, least=RING_PERIODS)
+    node_edges = edges.rising_crossings(time, node, level)
+    fout_edges = edges.rising_crossings(time, edges.wave_column(columns, "fout"), setup["vdd"] / 2)
+    extra = edges.edge_difference(node_edges, fout_edges)
+    return frequency, extra
+
+
+def ripple(setup):
+    """Largest shift of ln f under ripple or a step on vdd: the front end's IOUT plus the ring alone."""
+    process = setup["process"]
+    text = (ROOT / "analog/faite_analog.spice").read_text()
+    top = setup["folder"] / "front_end.spice"
+    top.write_text(netlist.without_instance(text, "faite_analog", "xring"))
+    codes = [tap_code(process, tap) for tap in TAPS]
+
+    # Find the worst frequencies
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        dv_jobs = {code: pool.submit(front_transfer, setup, top, code) for code in codes}
+        rail_jobs = {name: pool.submit(ring_transfer, setup, name, current)
+                     for name, current in RING_CURRENTS.items()}
+        dv_worst = {code: job.result() for code, job in dv_jobs.items()}
+        rail_worst = {name: job.result() for name, job in rail_jobs.items()}
+    for code, (hertz, decibels) in dv_worst.items():
+        print(f"dv_transfer_tap{code}_db = {decibels:.5g}")
+        print(f"dv_worst_tap{code}_hz = {hertz:.5g}")
+    for name, (hertz, decibels) in rail_worst.items():
+        print(f"ring_rail_transfer_{name}_db = {decibels:.5g}")
+        print(f"ring_rail_worst_{name}_hz = {hertz:.5g}")
+
+    # Run every case beside its steady reference
+    front_cases = {code: ["steady", "step"] + [f"{hertz:.6g}" for hertz in RIPPLE_HZ]
+                   + [f"{dv_worst[code][0]:.6g}"] for code in codes}
+    ring_cases = {name: ["steady", "step"] + [f"{hertz:.6g}" for hertz in RIPPLE_HZ
+                                              if hertz <= RING_RIPPLE_LIMIT_HZ[name]]
+                  + [f"{rail_worst[name][0]:.6g}"] for name in RING_CURRENTS}
+    for name in RING_CURRENTS:
+        if rail_worst[name][0] > RING_RIPPLE_LIMIT_HZ[name]:
+            ring_cases[name].remove(f"{rail_worst[name][0]:.6g}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        front_jobs = {(code, case): pool.submit(front_end, setup, top, code, case)
+                      for code in codes for case in dict.fromkeys(front_cases[code])}
+        ring_jobs = {(name, case): pool.submit(ring_alone, setup, name, RING_CURRENTS[name], case)
+                     for name in RING_CURRENTS for case in dict.fromkeys(ring_cases[name])}
+        front = {key: job.result() for key, job in front_jobs.items()}
+        ring = {key: job.result() for key, job in ring_jobs.items()}
+
+    # Front end: IOUT's mean over whole ripple periods against the steady run's
+    front_shift = {}
+    for code in codes:
+        reference = front[code, "steady"]
+        for case in dict.fromkeys(front_cases[code]):
+            if case == "steady":
+                continue
+            start, _, period = span_for(case)
+            if case == "step":
+                value = supply.log_shift(supply.cycle_mean(*reference, start, start + period),
+                                         supply.cycle_mean(*front[code, case], start, start + period))
+            else:
+                value = supply.ripple_current_shift(*front[code, case], *reference, start, period)
+            front_shift[code, case] = value
+            print(f"front_tap{code}_{case.replace('.', 'p').replace('+', '')} = {value:.6g}")
+
+    # Ring alone: frequency at n3 against the steady run's, and fout edges paired with n3
+    ring_shift = {}
+    worst_edges = 0
+    for name in RING_CURRENTS:
+        reference, _ = ring[name, "steady"]
+        for case in dict.fromkeys(ring_cases[name]):
+            frequency, extra = ring[name, case]
+            worst_edges = max(worst_edges, extra)
+            if case == "steady":
+                continue
+            ring_shift[name, case] = supply.log_shift(reference, frequency)
+            print(f"ring_{name}_{case.replace('.', 'p').replace('+', '')} = {ring_shift[name, case]:.6g}")
+
+    # Add the worst of each part at each frequency, and the two worst frequencies together
+    totals = {}
+    for case in ["step"] + [f"{hertz:.6g}" for hertz in RIPPLE_HZ]:
+        parts = [abs(value) for (code, kind), value in front_shift.items() if kind == case]
+        rings = [abs(value) for (name, kind), value in ring_shift.items() if kind == case]
+        totals[case] = max(parts) + (max(rings) if rings else 0.0)
+    worst_front = max(abs(front_shift[code, f"{dv_worst[code][0]:.6g}"]) for code in codes)
+    worst_ring = max([abs(ring_shift[name, f"{rail_worst[name][0]:.6g}"]) for name in RING_CURRENTS
+                      if (name, f"{rail_worst[name][0]:.6g}") in ring_shift] or [0.0])
+    totals["worst"] = worst_front + worst_ring
+    for case, value in totals.items():
+        print(f"lnf_shift_{case.replace('.', 'p').replace('+', '')} = {value:.6g}")
+    _, worst = supply.largest(totals)
+    print(f"edge_difference = {worst_edges}")
+    print(f"lnf_shift = {worst:.6g}")
+
+
+def main():
+    modes = {"sensitivity": sensitivity, "ripple": ripple}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        sys.exit(f"usage: supply.py {' | '.join(modes)}")
+    setup = bench.corner("supply")
+    try:
+        setup["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        setup["process"] = os.environ["SIGNOFF_PROCESS"]
+    except KeyError as missing:
+        sys.exit(f"supply: {missing} is not set; run this through signoff")
+    try:
+        modes[sys.argv[1]](setup)
+    except (edges.MeasurementError, netlist.NetlistError, bench.SimulationError) as error:
+        sys.exit(f"supply: {error}")
+
+
+if __name__ == "__main__":
+    main()
