@@ -10,7 +10,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout snapshots test pytest signoff system logic crossings records plots venv clean
+.PHONY: all rtl layout snapshots test pytest signoff system logic crossings ripple records plots venv clean
 
 all: rtl layout
 
@@ -50,7 +50,12 @@ system: all $(PYTHON)
 # block benches at the crossings of the ranges, outside CI; the run's failures go into doc/crossings.md
 crossings: all $(PYTHON)
 	-$(SIGNOFF) run crossings/faite_crossings.toml 2>&1 | tee build/crossings.log
-	$(PYTHON) crossings/report.py build/signoff/faite_crossings build/crossings.log
+	$(PYTHON) doc/report.py crossings build/signoff/faite_crossings build/crossings.log
+
+# whole macro under ripple at tt, outside CI; the run's figures and failures go into doc/ripple_records.md
+ripple: all $(PYTHON)
+	-$(SIGNOFF) run ripple/faite_ripple.toml 2>&1 | tee build/ripple.log
+	$(PYTHON) doc/report.py ripple build/signoff/faite_ripple build/ripple.log
 
 # long records on the model fitted at each corner, written into doc/model_records.md, outside CI
 RECORD_CORNERS := tt ss_cold ff_hot

@@ -1,10 +1,14 @@
 * FAITE bias distribution
 * Unit devices carry 50 nA each: nfet_01v8 and pfet_01v8 at W=1 L=4, long for mirror matching.
-.subckt faite_bias vdd vcore vss iref pd pdb ib_pair ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail
+.subckt faite_bias vdd vcore vss iref pd pdb pdbc ib_pair ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail
 
-* power-down inverter, on vdd so that pdb is defined while the core rail is tied to vdd
+* power-down inverters
+* pdb, on vdd, drives the core rail's switches from vdd. pdbc, on vcore, drives every clamp on the core rail,
+* because a gate at vdd carries vdd's ripple into the nanoampere nodes that the clamps sit on.
 XMPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
 XMNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
+XMPJ pdbc pd vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static
+XMNJ pdbc pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, static
 
 * iref input diode, ten units for 500 nA
 XMN0_0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -51,7 +55,7 @@ XMP0_6 pg pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 XMP0_7 pg pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XMP0_8 pg pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XMP0_9 pg pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMPC pg pdb vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, static
+XMPC pg pdbc vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, about 1 pA with its gate at vcore at 100 C
 
 * I1 for the pair, ten units
 XMP1_0 ib_pair pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -86,4 +90,5 @@ XMP5_0 ib_ring pg vcore vcore sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 Cwire_iref iref vss 5f
 Cwire_pg pg vss 10f
 Cwire_pdb pdb vss 10f
+Cwire_pdbc pdbc vss 10f
 .ends faite_bias

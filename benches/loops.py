@@ -60,9 +60,7 @@ iinj 0 {driven} dc 0 ac {{iac}}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, which is checked by vcore.
-optran 1 1 1 1u 2m 0
+* The operating point starts from a warm sweep's nodeset, and vcore is checked.
 op
 if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
   echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
@@ -110,9 +108,7 @@ vhold xdut.xring.n1 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, which is checked by vcore.
-optran 1 1 1 1u 2m 0
+* The operating point starts from a warm sweep's nodeset, and vcore is checked.
 op
 if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
   echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
@@ -128,7 +124,7 @@ wrdata rejection_tap{code}.txt vcore_mag dv_mag rail_mag
 """
 
 
-def rejection(setup, folder, opened):
+def rejection(setup, folder, opened, warm):
     """Worst transfer from vdd to vcore, to dV and to the ring's rail, at tap 63 and tap 0."""
     closed = "\n".join(f"vclose_{name} {driven} {driving} 0" for name, (_, _, _, _, driven, driving)
                         in BREAKS.items())
@@ -138,6 +134,7 @@ def rejection(setup, folder, opened):
         deck = REJECTION_DECK.format(code=code, header=setup["header"], netlist=opened, root=ROOT,
                                      vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"], taps=taps,
                                      closed=closed)
+        deck = deck.replace(".control", warm[code, "low"] + ".control", 1)
         print(f"loops: rejection of vdd at tap {code}", flush=True)
         bench.run_deck(folder, f"rejection_tap{code}", deck, [f"rejection_tap{code}.txt"], operating_point=False)
         for node in ("vcore", "dv", "rail"):
@@ -166,6 +163,7 @@ def main():
     # Run each loop at tap 63 and tap 0, the ring held low and high for the two rails
     cases = [(loop, code, hold) for loop in ("rail", "core") for code in (63, 0) for hold in ("low", "high")]
     cases += [(loop, code, "low") for loop in ("follower", "mirror") for code in (63, 0)]
+    warm = {}
     for loop, code, hold in cases:
         _, _, _, _, driven, driving = BREAKS[loop]
         closed = "\n".join(f"vclose_{other} {BREAKS[other][4]} {BREAKS[other][5]} 0" for other in BREAKS
@@ -177,6 +175,14 @@ def main():
                            root=ROOT, vdd=setup["vdd"], iref=setup["iref"], vref=setup["vref"], taps=taps,
                            hold_volts=hold_volts, driven=driven, driving=driving, closed=closed)
         name = f"{loop}_{case}"
+
+        # Start the operating point from a sweep down from 100 C, once for each tap and hold
+        if (code, hold) not in warm:
+            try:
+                warm[code, hold] = bench.warm_start(folder, f"tap{code}{hold}", deck, setup["temp"])
+            except (bench.SimulationError, MeasurementError) as error:
+                sys.exit(f"loops: {error}")
+        deck = deck.replace(".control", warm[code, hold] + ".control", 1)
         (folder / f"{name}.sp").write_text(deck)
         print(f"loops: {loop} loop at tap {code}, ring held {hold}", flush=True)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -188,7 +194,7 @@ def main():
                 print(line)
 
     try:
-        rejection(setup, folder, opened)
+        rejection(setup, folder, opened, warm)
     except (bench.SimulationError, MeasurementError) as error:
         sys.exit(f"loops: {error}")
     loop_margin.report(folder)

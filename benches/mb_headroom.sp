@@ -27,13 +27,13 @@ rtap4 tap_s tap4 1k
 rtap5 tap_s tap5 1k
 
 * front end and translinear cell, wired as in the top level
-xbias vdd vcore 0 iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
-xladref vcore 0 pd pdb vref ib_ladref rtop rtop foot faite_ladder_ref
-xservo vcore 0 pd pdb ib_servo vga gl gl faite_servo
-xladder vdd vcore 0 pd pdb gl foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+xbias vdd vcore 0 iref pd pdb pdbc vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
+xladref vcore 0 pd pdbc vref ib_ladref rtop rtop foot faite_ladder_ref
+xservo vcore 0 pd pdbc ib_servo vga gl gl faite_servo
+xladder vcore 0 pd pdbc gl foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
 rib_rail vcore ib_rail 10meg
 xpair 0 vga vtap id2 faite_pair
-xtl vcore 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
+xtl vcore 0 pd pdbc id2 ib_tl1 ib_tlr iout faite_translinear
 rib_ring ib_ring 0 1meg
 
 * the ring's IOUT diode, four lvt units on the 1.2 V ring rail

@@ -236,9 +236,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp={temp}
-* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, which is checked by vcore.
-optran 1 1 1 1u 2m 0
+* The operating point starts from a warm sweep's nodeset, and vcore is checked.
 op
 if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
   echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
@@ -336,7 +334,9 @@ class Runs:
         """DC temperature sweeps of the whole macro at each code, with its ammeters."""
         folder = self.folder / name
         sweeps = []
-        # Sweep from hot to cold, because Newton does not find the enabled state at ss, -20 C from scratch
+        # Sweep from hot to cold, because Newton does not find the enabled state at ss, -20 C from scratch.
+        # The sweep runs without signoff's .spiceinit, because under its HSPICE compatibility
+        # (ngbehavior=hsa) every point of a temperature sweep starts again from scratch and fails there.
         for code in codes:
             alters = "\n".join(f"alter vtap{bit} dc = {self.setup['vdd'] if code >> bit & 1 else 0}"
                                for bit in range(6))
@@ -348,7 +348,7 @@ class Runs:
         deck = CHAIN_DECK.format(**{**self.common, "header": folder / "header.spice" if header else
                                     self.setup["header"]}, top=self.top, taps=tap_lines(codes[0], self.setup["vdd"]),
                                  sweeps="".join(sweeps))
-        bench.run_deck(folder, "chain", deck, [f"chain_c{code}.txt" for code in codes])
+        bench.run_deck(folder, "chain", deck, [f"chain_c{code}.txt" for code in codes], spiceinit=False)
         tables = {}
         for code in codes:
             temps, values = columns(folder / f"chain_c{code}.txt", "temp-sweep",
@@ -388,6 +388,7 @@ class Runs:
         folder = self.folder / f"noise_{label(temp_c)}"
         deck = NOISE_DECK.format(**self.common, top=self.top, taps=tap_lines(code, self.setup["vdd"]),
                                  temp=temp_c, code=code, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1])
+        deck = deck.replace(".control", bench.warm_start(folder, "noise", deck, temp_c) + ".control", 1)
         bench.run_deck(folder, "noise", deck, ["noise_op.txt", "noise_spectrum.txt", "noise_total.txt"],
                        operating_point=False)
         iout = scalars(folder / "noise_op.txt").get("i(vmeas)")

@@ -36,12 +36,12 @@ rtap5 tap5_s tap5 1k
 
 * the core rail, and the servo's own load: bias, pair, ladder and its reference, translinear input
 xrail vdd 0 pd pdb vref ib_rail vcore faite_rail
-xbias vdd vcore 0 iref pd pdb_bias inp ib_tl1 ib_tlr ib servo_ib_ladref ib_ring ib_rail faite_bias
-xladref vcore 0 pd pdb vref servo_ib_ladref rtop rtop foot faite_ladder_ref
+xbias vdd vcore 0 iref pd pdb_bias pdbc inp ib_tl1 ib_tlr ib servo_ib_ladref ib_ring ib_rail faite_bias
+xladref vcore 0 pd pdbc vref servo_ib_ladref rtop rtop foot faite_ladder_ref
 Vladder gl ltop 0
-xladder vdd vcore 0 pd pdb ltop foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
+xladder vcore 0 pd pdbc ltop foot tap0 tap1 tap2 tap3 tap4 tap5 vtap faite_ladder
 xpair 0 inp vtap id2 faite_pair
-xtl vcore 0 pd pdb id2 ib_tl1 ib_tlr iout faite_translinear
+xtl vcore 0 pd pdbc id2 ib_tl1 ib_tlr iout faite_translinear
 vring ring 0 {2*vref}
 xload iout iout ring ring sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rib_ring ib_ring 0 1meg
@@ -49,7 +49,7 @@ rib_ring ib_ring 0 1meg
 * servo, with the injection between its output stage (out) and the gate line (gl)
 * Every path through the servo's output passes the break: its own inverting input and the ladder,
 * pair and MA's diode back to its non-inverting input.
-Xservo vcore_servo 0 pd pdb ib inp gl out faite_servo
+Xservo vcore_servo 0 pd pdbc ib inp gl out faite_servo
 Vinj gl out dc 0 ac {vac}
 Iinj 0 gl dc 0 ac {iac}
 
@@ -60,9 +60,7 @@ set wr_vecnames
 save inp out gl vtap foot vcore vsup#branch vladder#branch vinj#branch xservo.tail xservo.nm
 
 * operating point at tap 49
-* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, and vcore is checked against its 1.4 V.
-optran 1 1 1 1u 2m 0
+* benches/servo_loop.py starts this from a warm sweep's nodeset, and vcore is checked
 op
 let vcore_v = v(vcore)
 echo "vcore_v = $&vcore_v"

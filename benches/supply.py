@@ -17,7 +17,7 @@ from faite import arrhenius, bench, edges, netlist, supply  # noqa: E402
 WORKERS = int(os.environ.get("FAITE_WORKERS", 2))
 
 # the 0.2 eV tap of each process, as the arrhenius trim chose it on the core rail
-TAP_0P2 = {"tt": 48, "ss": 47, "ff": 49}
+TAP_0P2 = {"tt": 48, "ss": 47, "ff": 48}
 TAPS = ("0p2", 0)
 SUPPLIES = (1.62, 1.98)
 
@@ -44,14 +44,18 @@ RIPPLE_SETTLE_S = 300e-6
 RIPPLE_SPAN_S = 100e-6
 STEP_AT_S = 50e-6
 
-# Ring alone at two fixed currents; the slow ring takes ripple up to 1 MHz, since at 10 MHz a few of its
-# 1.7 ms periods need millions of steps
+# Ring alone at two fixed currents; the slow ring takes ripple up to 100 kHz, since at 1 MHz a few of its
+# 1.7 ms periods need 400,000 steps, and its shifts up to 1 MHz were under 1e-4 in the run of 2026-12-23
 RING_CURRENTS = {"3p5na": 3.5e-9, "167na": 167e-9}
-RING_RIPPLE_LIMIT_HZ = {"3p5na": 1e6, "167na": 1e7}
+RING_RIPPLE_LIMIT_HZ = {"3p5na": 1e5, "167na": 1e7}
 RING_HZ_PER_A = 170e9
 RING_ENABLE_S = 20e-6
 RING_SETTLE_S = 1e-3
 RING_PERIODS = 4
+
+# Whole macro under ripple, outside CI: the 0.2 eV tap up to 1 MHz and tap 0 up to 10 MHz
+MACRO_PERIODS = 12
+MACRO_HZ = {"0p2": ("10000", "100000", "1e+06"), 0: ("10000", "100000", "1e+06", "1e+07")}
 
 FRONT_DECK = """* FAITE front end at {temp} C, tap {code}, {case}
 .include {header}
@@ -87,9 +91,7 @@ vmeas iload xdut.iout 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, which is checked by vcore.
-optran 1 1 1 1u 2m 0
+* The operating point starts from a warm sweep's nodeset, and vcore is checked.
 op
 if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
   echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
@@ -114,9 +116,9 @@ vpd pd_s 0 {enable}
 rpd pd_s pd 1k
 
 * bias, core rail and ring as the macro wires them, IOUT from a bench current
-xbias vdd vcore 0 iref pd pdb vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
+xbias vdd vcore 0 iref pd pdb pdbc vga ib_tl1 ib_tlr ib_servo ib_ladref ib_ring ib_rail faite_bias
 xrail vdd 0 pd pdb vref ib_rail vcore faite_rail
-xring vdd vcore 0 pd pdb vref iout ib_ring fout faite_ring
+xring vdd vcore 0 pd pdbc vref iout ib_ring fout faite_ring
 bout iout 0 i = {current} - v(iout)/1e9
 rout iout 0 1e9
 xma vga vga 0 0 sky130_fd_pr__nfet_01v8 w=11 l=1 nf=2 ad=1.6 as=3.2 pd=6.1 ps=12.2
@@ -246,39 +248,43 @@ def span_for(case):
     return RIPPLE_SETTLE_S, span, period
 
 
-def front_end(setup, top, code, case):
+def front_deck(setup, top, code, case, analysis):
+    return FRONT_DECK.format(temp=setup["temp"], code=code, case=case, header=setup["header"],
+                             netlist=setup["netlist"], top=top, supply=supply_source(setup, case),
+                             iref=setup["iref"], vref=setup["vref"], taps=tap_lines(code), analysis=analysis)
+
+
+def front_warm(setup, top, code):
+    """The front end's nodeset at one tap, from a sweep down from 100 C."""
+    return bench.warm_start(setup["folder"] / f"front_tap{code}_warm", "front", front_deck(
+        setup, top, code, "steady", "op"), setup["temp"])
+
+
+def front_end(setup, top, code, case, warm):
     """IOUT into the ring's input diode over time, under one supply case."""
     folder = setup["folder"] / f"front_tap{code}_{case}"
     start, span, _ = span_for(case)
     stop = start + span
     analysis = (f"tran {step_for(case) / 4:.4e} {stop:.5e} 0 {step_for(case):.4e}\n"
                 "wrdata iout.txt i(vmeas)")
-    deck = FRONT_DECK.format(temp=setup["temp"], code=code, case=case, header=setup["header"],
-                             netlist=setup["netlist"], top=top, supply=supply_source(setup, case),
-                             iref=setup["iref"], vref=setup["vref"], taps=tap_lines(code),
-                             analysis=analysis)
+    deck = front_deck(setup, top, code, case, analysis).replace(".control", warm + ".control", 1)
     bench.run_deck(folder, "front", deck, ["iout.txt"], operating_point=False)
     columns = edges.read_wave(folder / "iout.txt")
     return columns["time"], edges.wave_column(columns, "vmeas")
 
 
-def front_transfer(setup, top, code):
+def front_transfer(setup, top, code, warm):
     """Worst frequency of the transfer from vdd to dV, by AC analysis of the front end."""
     folder = setup["folder"] / f"front_tap{code}_ac"
     analysis = ("ac dec 20 1k 10meg\n"
                 "let dv_mag = mag(v(xdut.vga) - v(xdut.vtap))\n"
                 "wrdata dv_transfer.txt dv_mag")
-    deck = FRONT_DECK.format(temp=setup["temp"], code=code, case="transfer", header=setup["header"],
-                             netlist=setup["netlist"], top=top, supply=supply_source(setup, "steady"),
-                             iref=setup["iref"], vref=setup["vref"], taps=tap_lines(code),
-                             analysis=analysis)
+    deck = front_deck(setup, top, code, "steady", analysis).replace(".control", warm + ".control", 1)
     bench.run_deck(folder, "transfer", deck, ["dv_transfer.txt"], operating_point=False)
     return supply.worst_transfer(*supply.read_magnitude(folder / "dv_transfer.txt", "dv_mag"))
 
 
-RAIL_CHECK = """* Newton does not find the enabled state at ss, -20 C from scratch, so a failed attempt goes on to the
-* state 2 ms after a power-up with pd low, which is checked by vcore.
-optran 1 1 1 1u 2m 0
+RAIL_CHECK = """* The operating point starts from a warm sweep's nodeset, and vcore is checked.
 op
 if abs(v(vcore) - 7/3*{vref}) > 0.02
   echo "error: vcore at $&v(vcore) V, off the core rail's level"
@@ -304,6 +310,8 @@ def ring_transfer(setup, name, current):
                 "let rail_mag = mag(v(xring.rail))\n"
                 "wrdata rail_transfer.txt rail_mag")
     deck = ring_deck(setup, current, "steady", analysis, hold="vhold xring.n1 0 0\n")
+    warm = bench.warm_start(setup["folder"] / f"ring_{name}_warm", "ring", deck, setup["temp"])
+    deck = deck.replace(".control", warm + ".control", 1)
     bench.run_deck(folder, "transfer", deck, ["rail_transfer.txt"], operating_point=False)
     return supply.worst_transfer(*supply.read_magnitude(folder / "rail_transfer.txt", "rail_mag"))
 
@@ -339,9 +347,11 @@ def ripple(setup):
     top.write_text(netlist.without_instance(text, "faite_analog", "xring"))
     codes = [tap_code(process, tap) for tap in TAPS]
 
-    # Find the worst frequencies
+    # Start each tap's operating point from a sweep down from 100 C, then find the worst frequencies
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        dv_jobs = {code: pool.submit(front_transfer, setup, top, code) for code in codes}
+        warm_jobs = {code: pool.submit(front_warm, setup, top, code) for code in codes}
+        warm = {code: job.result() for code, job in warm_jobs.items()}
+        dv_jobs = {code: pool.submit(front_transfer, setup, top, code, warm[code]) for code in codes}
         rail_jobs = {name: pool.submit(ring_transfer, setup, name, current)
                      for name, current in RING_CURRENTS.items()}
         dv_worst = {code: job.result() for code, job in dv_jobs.items()}
@@ -363,7 +373,7 @@ def ripple(setup):
         if rail_worst[name][0] > RING_RIPPLE_LIMIT_HZ[name]:
             ring_cases[name].remove(f"{rail_worst[name][0]:.6g}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        front_jobs = {(code, case): pool.submit(front_end, setup, top, code, case)
+        front_jobs = {(code, case): pool.submit(front_end, setup, top, code, case, warm[code])
                       for code in codes for case in dict.fromkeys(front_cases[code])}
         ring_jobs = {(name, case): pool.submit(ring_alone, setup, name, RING_CURRENTS[name], case)
                      for name in RING_CURRENTS for case in dict.fromkeys(ring_cases[name])}
@@ -416,8 +426,50 @@ def ripple(setup):
     print(f"lnf_shift = {worst:.6g}")
 
 
+def macro_ripple(setup, folder, code, case, expected):
+    """Ring frequency of the whole macro at n3 with the supply case applied from the start of the run."""
+    f = expected
+    settle = max(SETTLE_S, SETTLE_PERIODS / f)
+    stop = ENABLE_S + settle + MACRO_PERIODS / f
+    maxstep = min(1 / f / STEPS_PER_PERIOD, step_for(case) if case not in ("steady", "step") else 1.0)
+    deck = macro_runs.DECK.format(temp=setup["temp"], code=code, header=setup["header"],
+                                  netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"], iref=setup["iref"],
+                                  vref=setup["vref"], enable=ENABLE_S, taps=tap_lines(code),
+                                  step=f"{maxstep / 4:.3e}", stop=f"{stop:.4e}", maxstep=f"{maxstep:.3e}",
+                                  out="ring_node.txt")
+    deck = deck.replace(f"vsup vdd 0 {setup['vdd']}\n",
+                        f"vsup vdd 0 {supply_source(setup, case, step_at=ENABLE_S + settle)}\n", 1)
+    bench.run_deck(folder, "run", deck, ["ring_node.txt"], operating_point=False)
+    columns = edges.read_wave(folder / "ring_node.txt")
+    time, node = columns["time"], edges.wave_column(columns, "n3")
+    level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+    return supply.mean_frequency(time, node, level, ENABLE_S + settle, least=MACRO_PERIODS - 2)
+
+
+def macro(setup):
+    """The whole macro under ripple and the step, against the same run without them, for the records."""
+    process = setup["process"]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for tap in TAPS:
+            code = tap_code(process, tap)
+            expected = guess_hz(process, setup["temp"], code)
+            for case in ("steady", "step") + MACRO_HZ[tap]:
+                folder = setup["folder"] / f"macro_tap{code}_{case}"
+                jobs[code, case] = pool.submit(macro_ripple, setup, folder, code, case, expected)
+        found = {key: job.result() for key, job in jobs.items()}
+    shifts = {}
+    for (code, case), value in found.items():
+        print(f"f_hz_tap{code}_{case.replace('.', 'p').replace('+', '')} = {value:.7g}")
+        if case != "steady":
+            shifts[code, case] = supply.log_shift(found[code, "steady"], value)
+            print(f"lnf_shift_tap{code}_{case.replace('.', 'p').replace('+', '')} = {shifts[code, case]:.6g}")
+    _, worst = supply.largest(shifts)
+    print(f"lnf_shift = {worst:.6g}")
+
+
 def main():
-    modes = {"sensitivity": sensitivity, "ripple": ripple}
+    modes = {"sensitivity": sensitivity, "ripple": ripple, "macro": macro}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         sys.exit(f"usage: supply.py {' | '.join(modes)}")
     setup = bench.corner("supply")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4. A review of the first whole-circuit landing added D1 to D5, and the revised plan that answers them (Revised plan: ring output, servo loop and loop evidence) was read once more by a reviewer who had only the specification and that plan, which added P1 to P9.
+The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4. A review of the first whole-circuit landing added D1 to D5, and the revised plan that answers them (Revised plan: ring output, servo loop and loop evidence) was read once more by a reviewer who had only the specification and that plan, which added P1 to P9. A review of the signed-off macro, with runs that no bench in CI made, added S1 to S12, and a reading of the plan that answers it with a core rail added V1 to V4. S4 to S12 are answered in later work and stand open in signoff/pending under the keys named.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,83 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Minor
      - The CPU estimate uses the measured counts.
      - CI's recorded wall and CPU time
+   * - S1
+     - At tt, 27 C and tap 49, IOUT rose 9.8% from 1.62 to 1.98 V (0.093 in ln f, about 3.6 K at 0.2 eV), through the pfet mirrors from vdd, MB's drain following vdd and the translinear loop. No row ran at two supplies.
+     - Serious
+     - faite_rail makes a 1.4 V core rail, 7/3 of vref, and every nanoampere branch runs from it. Only the pd inverters' vdd side, the ring's level shifter and the fout buffer stay on vdd.
+     - row ``supply_sensitivity`` at every corner, 0.2 eV tap and tap 0; ``tests/test_supply.py``
+   * - S2
+     - 50 mV of sine on vdd raised f by 71% at 100 kHz and 5.8% at 1 MHz, because the servo's output stage carried the ripple onto gl and vtap and the exponential rectified it.
+     - Serious
+     - The core rail, clamps driven from a second pd inverter on vcore, and tap gates driven from vcore, because gates on vdd rectified ripple at 10 MHz into vtap.
+     - rows ``supply_ripple`` and ``supply_ripple_edges`` at every corner, ``core_rail_rejection``; ``make ripple`` on the whole macro, in doc/ripple_records.md
+   * - S3
+     - The default gmin of 1e-12 S gave 18.7 pA with MB off at ss, -20 C, against 0.018 pA from the devices, and moved the trim at tt by one tap.
+     - Serious
+     - Every configuration sets gmin = 1e-15, crossings and ripple records too. The design notes give the Arrhenius rows before and after.
+     - every run; the rows ``e0_trimmed`` and ``arrhenius_linearity``
+   * - S4
+     - The model applied the translinear loop's mismatch as a constant gain, so its untrimmed E0 spread was too narrow and the stretch row read met where a CI sample started 21.9 meV off.
+     - Serious
+     - Not built yet.
+     - signoff/pending: model_mismatch_offset
+   * - S5
+     - The model was fitted at taps 41 and 57 and answered at every tap, 48.5% off in IOUT at tap 0 and -20 C.
+     - Serious
+     - Not built yet.
+     - signoff/pending: model_range
+   * - S6
+     - A binary counter in place of the Gray counter passed the logic bench.
+     - Serious
+     - Not built yet.
+     - signoff/pending: logic_gray_assertion, logic_binary_counter
+   * - S7
+     - No check saw the placement of a matched group: an off-centre MA and one narrower MB unit both signed off.
+     - Serious
+     - Not built yet.
+     - signoff/pending: matched_groups
+   * - S8
+     - The ring's IOUT diode units sat 55.7 um from the starving units' centroid.
+     - Serious
+     - Not built yet.
+     - signoff/pending: ring_mirror_placement
+   * - S9
+     - The translinear ID2 mirror and the ring's divider pair have no dummies and sit close to a well edge.
+     - Moderate
+     - Not built yet.
+     - signoff/pending: mirror_dummies
+   * - S10
+     - The pair's width fault disconnected its row, so LVS failed on floating gates, never on a width.
+     - Moderate
+     - Not built yet.
+     - signoff/pending: pair_width_fault
+   * - S11
+     - The pair_k rows hold the clean run's own K within 4%, so a sound change of MB's drain level trips them.
+     - Moderate
+     - It did: the core rail's input mirror moved K at ff_hot from 23.91 to 22.40. The bands now sit on the new values with the same 4%, and a row from what the design needs is not built yet.
+     - rows ``pair_k_tt``, ``pair_k_ss_cold``, ``pair_k_ff_hot``; signoff/pending: trim_headroom
+   * - S12
+     - Documents contradicted their runs in several places and left out the user's recipes.
+     - Minor
+     - The power-down current over temperature is in the datasheet from this landing's run. The rest is not built yet.
+     - signoff/pending: datasheet_corrections
+   * - V1
+     - ladder_ref's follower drained into a diode that needed about 1.58 V at ss, -20 C, so from 1.4 V I_R fell from 454 to 398 nA.
+     - Serious
+     - The OTA drives a low-threshold self-cascoded pfet pass device with a matched copy, and the foot copy is a regulated cascode.
+     - row ``ladder_ref_offset`` with vcore at 1.37 V; ``ladder_loop_phase_margin``; ``tests/test_supply_posts.py``
+   * - V2
+     - From 1.4 V the translinear input diode left MB 14 to 62 mV at tap 0.
+     - Moderate
+     - MP1 and MP2 stay regular pfets, with their gate a low-threshold follower VGS below id2. A low-threshold diode broke the product law at ff_hot.
+     - row ``mb_saturation`` with vcore at 1.37 V; ``translinear_input_phase_margin``; ``translinear_law``
+   * - V3
+     - A Miller capacitor ties the pass device's gate to vcore, so the whole vdd ripple is v_sg and the rail needs 110 to 200 pF.
+     - Serious
+     - The pass device is the output of a pfet mirror whose diode sits on vdd, so its gate follows vdd. The rail holds 48 pF, MIM over MOS.
+     - rows ``core_rail_rejection`` and ``core_rail_phase_margin`` on the whole macro at tap 63 and tap 0
+   * - V4
+     - A whole-macro ripple run at 10 MHz costs 23 minutes to 3.5 hours a case.
+     - Serious
+     - The rows run the front end with the ring's input diode as its load plus the ring alone, and add the two. The whole-macro runs are ``make ripple``.
+     - rows ``supply_ripple``; doc/ripple_records.md

@@ -157,3 +157,17 @@ def test_headroom_from_nothing_fails():
         supply.least_headroom([])
     with pytest.raises(MeasurementError):
         supply.thermal_headroom(float("nan"), 27.0)
+
+
+def test_nodeset_from_the_last_point_of_the_sweep():
+    print("The nodeset holds vcore and gl at -20 C, and no device or branch vector")
+    from faite.bench import nodeset_lines
+    lines = nodeset_lines(CASES / "warm_sweep.txt").splitlines()
+    assert lines == [".nodeset v(xdut.vcore)=1.4002", ".nodeset v(xdut.gl)=0.822"]
+
+
+@pytest.mark.parametrize("name", ["warm_sweep_currents.txt", "rejection_garbled.txt", "no_such_sweep.txt"])
+def test_nodeset_without_node_voltages_fails(name):
+    from faite.bench import nodeset_lines
+    with pytest.raises(MeasurementError):
+        nodeset_lines(CASES / name)

@@ -140,6 +140,17 @@ def headroom_records():
                                               "rtop": np.array([0.5996, 0.5999]), "vref": np.full(2, 0.6)})
 
 
+def warm_records():
+    """A DC sweep from 100 to -20 C: vcore ends at 1.4002 V and xdut.gl at 0.822 V."""
+    write_wave("warm_sweep.txt", {"temp-sweep": np.array([100.0, 40.0, -20.0]),
+                                  "xdut.vcore": np.array([1.402, 1.401, 1.4002]),
+                                  "m.xdut.xm1.msky130_fd_pr__nfet_01v8#body": np.array([0.1, 0.2, 0.3]),
+                                  "vsup#branch": np.array([-3e-6, -3e-6, -3e-6]),
+                                  "xdut.gl": np.array([0.70, 0.76, 0.822])})
+    write_wave("warm_sweep_currents.txt", {"temp-sweep": np.array([100.0, -20.0]),
+                                           "vsup#branch": np.array([-3e-6, -3e-6])})
+
+
 def main():
     # Write the ring records
     write_wave("ring_clean.txt", ring())
@@ -172,6 +183,7 @@ def main():
     # Write the supply rejection, headroom and offset records
     rejection_records()
     headroom_records()
+    warm_records()
 
 
 if __name__ == "__main__":

@@ -2,9 +2,10 @@
 
 FAITE is a hard macro for a SKY130 processor die at 1.8 V that integrates the die's Arrhenius-weighted thermal stress. Reliability analysis reads the accumulated count as lifetime consumed at a chosen activation energy, instead of assuming the worst-case temperature. The count is read once a day.
 
-Two nfet_01v8 devices in weak inversion, MA and MB (sixteen units, K = 16), carry currents whose ratio is K·exp(-E0/kT). Their gate difference ΔV is a tap of a res_high_po ladder that carries vref/R0, so ΔV follows neither the supply nor the gate level, and E0 = qΔV/n. A translinear loop makes IOUT = iref·ID2/ID1, a five-stage current-starved ring turns IOUT into the frequency fout, and the logic counts fout over fixed windows of clk, raises each count to n = 1, 2 or 4 and accumulates it, for an effective activation energy of up to 0.8 eV.
+A regulated core rail, vcore, holds every nanoampere branch at 1.4 V (7/3 of vref), so that the count does not follow the supply. Two nfet_01v8 devices in weak inversion, MA and MB (sixteen units, K = 16), carry currents whose ratio is K·exp(-E0/kT). Their gate difference ΔV is a tap of a res_high_po ladder that carries vref/R0, so ΔV follows neither the supply nor the gate level, and E0 = qΔV/n. A translinear loop makes IOUT = iref·ID2/ID1, a five-stage current-starved ring turns IOUT into the frequency fout, and the logic counts fout over fixed windows of clk, raises each count to n = 1, 2 or 4 and accumulates it, for an effective activation energy of up to 0.8 eV.
 
 ```
+ vdd, vref -> faite_rail -> vcore (1.4 V) -> every nanoampere branch below
  iref -> faite_bias -> I1 -> faite_pair: MA diode -> vga -> faite_servo (unity gain) -> gate line gl
  vref -> faite_ladder_ref: vref across R0 -> I_R sink at the ladder foot <- faite_ladder <- gl
                                                tap[5:0] -> faite_ladder -> vtap -> MB gates
@@ -91,7 +92,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 
     make test
 
-`.ci/run` installs what the run needs, builds everything and runs `make test`. Four more targets are run by hand and recorded in the documentation: `make crossings` runs each block's shortest bench at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md), `make snapshots` draws the layout PNGs in doc/, and `make records` fits the model at each corner and writes its long records (E0 at every tap, ln f at 1 C steps and a day's stress) into [doc/model_records.md](doc/model_records.md), and `make plots` draws the datasheet's curves (doc/curve_*.png), which need a whole sign-off run first.
+`.ci/run` installs what the run needs, builds everything and runs `make test`. Five more targets are run by hand and recorded in the documentation: `make crossings` runs each block's shortest bench at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md), `make ripple` runs the whole macro under ripple on vdd and writes [doc/ripple_records.md](doc/ripple_records.md), `make snapshots` draws the layout PNGs in doc/, and `make records` fits the model at each corner and writes its long records (E0 at every tap, ln f at 1 C steps and a day's stress) into [doc/model_records.md](doc/model_records.md), and `make plots` draws the datasheet's curves (doc/curve_*.png), which need a whole sign-off run first.
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -100,6 +101,7 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 | signoff/faite_translinear.toml | analog | the drawn translinear loop: DRC, LVS and its product law |
 | signoff/faite_ring.toml | analog | the drawn ring: DRC, LVS and its frequency per nA |
 | crossings/faite_crossings.toml | models | the crossings, outside CI |
+| ripple/faite_ripple.toml | models | the whole macro under ripple, outside CI |
 
 ## Layout of the repository
 
@@ -108,11 +110,12 @@ Run the tests (pytest of the measurement code, then `signoff run` whole on every
 | analog/ | one SPICE subcircuit per cell, and faite_analog.spice, the top level that wires them |
 | layout/ | one Magic Tcl script per drawn cell, the Makefile that runs them, and the snapshot script |
 | rtl/ | faite_logic.sv, its Icarus testbench and reset test, and the build for d_cosim |
-| benches/ | ngspice decks and the command benches (arrhenius, loops, system, modes, logic, model) |
+| benches/ | ngspice decks and the command benches (arrhenius, loops, servo loop, supply, system, modes, logic, model) and their post scripts |
 | model/ | the model of the analog chain that the model bench fits and checks |
 | flow/ | the OpenROAD flow of the logic: its configuration, constraints and the script that the flow bench runs |
-| faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks |
+| faite/ | the measurement code: Arrhenius fit and trim, edge counts, loop gain by double injection, loop breaks, supply and ripple shifts, rejection, offset and headroom, and the warm start of an operating point |
 | tests/ | pytest of the measurement code and of the window table, their cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
-| crossings/ | the crossings configuration and its report script |
-| doc/ | datasheet, design review, revised plan, design notes, crossings and layout snapshots |
+| crossings/ | the crossings configuration |
+| ripple/ | the configuration of the whole macro under ripple |
+| doc/ | datasheet, design review, revised plan, design notes, crossings, ripple records, their report script and layout snapshots |

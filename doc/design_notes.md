@@ -16,6 +16,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A 1 GOhm source impedance was not a real source at nA.** At 1.1 V the bench's 1 GOhm beside the ID2 input took 1.1 nA of a 1.25 nA signal. The translinear bench uses 1 TOhm.
 
+**A low-threshold input diode broke the product law at ff_hot.** From a 1.4 V core rail the ID2 input diode left MB 14 to 62 mV at tap 0. A pfet_01v8_lvt diode gave MB the headroom, but at ff, 100 C and about 1 nA its VSG was a few kT/q, so MP1 left saturation against MP2 and translinear.sp gave 17.7 to 61% against the 3% limit. MP1 and MP2 stay regular pfets, and their gate is driven one low-threshold follower VGS below id2, which gives MB 0.22 V or more at tap 0. A cascode on MB's drain was not used, because it stacks another drop on the same rail.
+
+**The first followers ran MP1 into triode or closed loops of their own.** A regular nfet follower had so much body effect that MP1 kept 31 mV at tap 63 and IOUT/ID2 read 20 to 80% high, so the follower is low-threshold, W = 4 um, L = 0.5 um. Its bias copied from MF read positive feedback in the follower loop at DC (through MB's DIBL, sb and M2 onto ib_tl1), and copied from MSA it made a loop through IOUT and sa that peaked 60 times at ff, tap 0. The bias is now a copy of M1, carried to vss through a pfet and nfet mirror, and a 50 fF MIM from pgate to id2 carries id2 past the follower's pole, which took the input loop's margin from 55 to 61 degrees to 88 degrees or more.
+
 ## Servo and ladder reference
 
 **A diode that raised the pair's source closed a second loop.** With the raise shared by MA and MB, the servo's loop gain measured +17 dB of positive feedback through MB's current. The servo bench now loads the servo with the real pair, ladder and translinear cells, and the pair's source is raised by a resistor.
@@ -27,6 +31,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Trapezoidal integration showed a false power-down current.** After the pd edge, 35 to 240 nA persisted in the servo bench. Gear integration shows 0.1 nA, so the loop benches use `option method=gear` for their transients.
 
 **The copy of I_R has a random error of about 1.3% rms.** Five to eight mismatch samples at tt gave that spread. Stacking the bottom devices halves it but costs headroom at ss_cold and accuracy at a 0.2 V foot at ff_hot. The error is a gain term, which the two-point trim removes, so the unstacked copy stays.
+
+**The ladder reference did not fit under the core rail.** Its follower drained into a self-cascoded pfet diode that needed about vref + 0.1 V + 0.875 V at ss, -20 C, so from 1.4 V I_R fell from 454 to 398 nA and dV at tap 49 from 0.295 to 0.258 V. A weak-inversion diode in its place still took 0.66 V from 1.37 V. The OTA now drives a low-threshold self-cascoded pfet pass device from vcore, with a matched copy on the same gate, which keeps 0.77 V or more across the pass device and the copy within 0.1% of I_R.
+
+**A voltage-only break of the ladder loop read about 12 degrees high.** The L and C break at fb left out the OTA input's 0.2 pF, which R0 drives from about 1.3 MOhm, and the first pfet version showed 49 degrees there against 35 in truth. ladder_loop.sp now breaks the loop at fb by double injection. An inverting pass stage puts the load mirror's pole in the loop, so the OTA runs at a 10 nA tail with small low-threshold loads and the pass device in moderate inversion, for 74 degrees or more.
+
+**The foot copy lost 4.4% at a 0.15 V foot at 100 C.** The self-cascode nfet mirror ran out of drain voltage there. A regulated cascode now holds the copy's mid node at the reference's, through an nfet common-gate amplifier with self-cascodes, which leaves a copy error under 0.1%. A pfet sensing amplifier was tried first, and its gate-to-well capacitance carried vcore ripple into ifoot at 1.5 per volt at 10 MHz.
+
+**The OTA took 0.4 ms to slew the pass gate at enable.** Its 10 nA tail broke the 220 us settling window of servo_loop. A kick of 80 nA pulls the pass gate down until the copy carries a few percent of I_R and then turns off, and I_R settles within 1% in 85 to 97 us.
 
 ## Ring
 
@@ -56,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The amplifier's offset followed its mirror's drain voltages.** With a plain low-VT pfet mirror, its diode sat 0.7 V above the output node at ff_hot and fb settled 5 to 8 mV above vref, which put vcore 13 to 19 mV high. A regular pfet mirror moved the offset to the other side and needed 1.24 V of supply at ff_hot, so the operating point found a false state at vcore = 0.9 V. Self-cascodes on the pair and the mirror hold vcore within 5.4 mV of 1.4 V at every corner and temperature.
 
-**A loop break with the mirror's wells across it read 40 dB.** The first break was at the divider's switch, with the amplifier on the driven side and its mirror's n-wells on vcore. The voltage injection then drove 1 V between the mirror's sources and wells, the body effect moved the mirror node, and the loop gain read 36 to 40 dB with a false resonance near 5 kHz at ff_hot. The loop is now broken across a metal strap between the pass device and the rail, where every path of the loop passes, and the DC loop gain reads 78 to 82 dB with its phase within 0.02 degrees of zero.
+**A loop break with the mirror's wells across it read 40 dB.** The first break was at the divider's switch, with the amplifier on the driven side and its mirror's n-wells on vcore. The voltage injection then drove 1 V between the mirror's sources and wells, the body effect moved the mirror node, and the loop gain read 36 to 40 dB with a false resonance near 5 kHz at ff_hot. The loop is now broken at the pass device's drain, between the pass device and everything else on vcore, where every path of the loop passes. The loops bench does this on the whole macro at tap 63 and tap 0, and the DC loop gain reads 77 to 82 dB with its phase within a thousandth of a degree of zero at tt.
 
 **The pair's self-cascode put a pole at 1.7 MHz.** Top devices of W = 8 and L = 2 um had about 90 fF at their sources, which carry the whole signal, and the phase margin at 8 uA was 40 to 46 degrees. They are now L = 0.5 um, with the pair itself at 2 x 2 um, and the smaller gate on fb also eases the capacitive divider's trim.
 
@@ -69,6 +81,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **vcore dipped to 1.26 V after power-down at ff_hot.** With 2 uA alone the rail came down from 1.98 V to 1.4 V in 14 us, and for that whole time the amplifier slewed its output down at full tail current, so the pass device was off when vcore reached 1.4 V. The descent assist (XM2X, XMQ and XMDS) discharges the rail with tens of uA while fb sits far above vref, and the lowest vcore after a release is now 1.393 V.
 
 **Power-up at ss_cold passes through a relaxation.** With pd low from power-up, the start-up detector lets go before the amplifier's output has charged its 3.2 pF, vcore falls back to about 0.7 V and the detector fires again, for about 40 us, before the loop holds the rail. It settles within 1% at 54 us, so the detector was left as it is.
+
+**A pd inverter on vdd carried the ripple into every clamp.** With the core rail in place, 50 mV at 10 MHz on vdd still moved IOUT at tap 0 by 0.0067 in ln (supply_ripple at tt), and an AC run put 1.8% of the ripple on id2 and 3.8% on g34. The clamps' gates sat on pdb, which an inverter on vdd holds at vdd, so their gate capacitance carried vdd's ripple into the nanoampere nodes. With pdb held quiet in the same run these fell to 0.6% and 0.8%. A second inverter on vcore now makes pdbc for every clamp on the core rail, and only the rail's own switches, which must be driven from vdd, keep pdb. A clamp with its gate at vcore is off at Vgs = 0, which leaks about 1 pA at ff, 100 C for W = 0.42 um and L = 0.5 um, but 5 nA for the bias block's W = 1 um, L = 0.15 um clamp on the iref mirror, which is now L = 1 um.
+
+**Newton found no enabled operating point at ss, -20 C.** Once the rail and the new ladder reference were wired, every op of the whole front end at ss, -20 C and at tt, -20 C and 1.62 V failed gmin and source stepping, and ngspice's default transient op of 10 us left vcore near 1.24 V. The same op with vcore forced converged, and a DC sweep that started at 100 C and stepped down to -20 C converged at every point. A transient from power-down reached vcore = 1.3994 V and rtop = 0.59987 V. Every bench that needs an enabled operating point therefore lets a failed op go on to the state 2 ms after a power-up with pd low (`optran 1 1 1 1u 2m 0`), checks that vcore lies within 20 mV of 7/3 of vref and stops otherwise, and the model's DC sweeps run from hot to cold. At ss, -20 C that state has vcore 6 mV low, held by the feedback divider's capacitors, and rtop and vga within 0.2 mV of the transient from power-down.
+
+**Select gates on vcore weakened the tap tree.** The tap tree's gates were first driven from inverters on vcore, so that no gate carried vdd's ripple. At ss, -20 C the tree's mid-rail nodes then sat near both devices' thresholds, and the tree conducted so weakly that the operating point could not be found at all. The gates swing to vdd again, and only the pfet wells of the tree sit on vcore. The gates' overlap capacitance is a fraction of a femtofarad on each switch against the hundreds of femtofarads on vtap.
 
 ## Loops
 
