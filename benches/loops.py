@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_margin  # noqa: E402
-from faite import bench, netlist, supply  # noqa: E402
+from faite import bench, decks, netlist, supply  # noqa: E402
 from faite.edges import MeasurementError  # noqa: E402
 
 # Break points: cell, net, the new net, the devices moved onto it, and the driven and driving sides.
@@ -60,13 +60,7 @@ iinj 0 {driven} dc 0 ac {{iac}}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The operating point starts from a warm sweep's nodeset, and vcore is checked.
-op
-if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
-  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
-  quit
-end
-echo "{loop}_{case}_rail_v = $&v(xdut.xring.rail)"
+""" + decks.vcore_check("xdut.vcore", "{vref}") + """echo "{loop}_{case}_rail_v = $&v(xdut.xring.rail)"
 echo "{loop}_{case}_sb_v = $&v(xdut.xtl.sb)"
 echo "{loop}_{case}_vcore_v = $&v(xdut.vcore)"
 ac dec 20 1m 100meg
@@ -108,13 +102,7 @@ vhold xdut.xring.n1 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The operating point starts from a warm sweep's nodeset, and vcore is checked.
-op
-if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
-  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
-  quit
-end
-ac dec 20 1k 10meg
+""" + decks.vcore_check("xdut.vcore", "{vref}") + """ac dec 20 1k 10meg
 let vcore_mag = mag(v(xdut.vcore))
 let dv_mag = mag(v(xdut.vga) - v(xdut.vtap))
 let rail_mag = mag(v(xdut.xring.rail))

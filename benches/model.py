@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from faite import arrhenius, bench, edges, netlist  # noqa: E402
+from faite import arrhenius, bench, decks, edges, netlist  # noqa: E402
 from model import faite_model as fm  # noqa: E402
 
 # two simulations at once, since signoff already runs corners side by side
@@ -66,14 +66,7 @@ vpd pd 0 0
 xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 rfout fout 0 1meg
 
-* the ring's input diode on a rail at twice vref, and the nfet diode of its bias input
-vrail rail 0 {{2*{vref}}}
-xd1 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd2 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd3 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd4 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnb xdut.ib_ring xdut.ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-
+""" + decks.RING_LOAD + """
 * ammeters at the pair, the translinear inputs and IOUT
 vi1 xdut.vga xdut.vga_pair 0
 vid2 xdut.id2 xdut.id2_pair 0
@@ -148,11 +141,12 @@ rpdb pdb_s pdb 1k
 bout iout 0 i = {{inom}} - v(iout)/1e9
 rout iout 0 1e9
 
-* ib_ring
-iib vdd ib_ring dc 50n
-rib vdd ib_ring 1e9
+* core rail at its level, and ib_ring
+vcore vcore 0 {{7/3*{vref}}}
+iib vcore ib_ring dc 50n
+rib vcore ib_ring 1e9
 
-xring vdd 0 pd pdb vref iout ib_ring fout faite_ring
+xring vdd vcore 0 pd pdb vref iout ib_ring fout faite_ring
 
 * clock buffer input and wire
 xload fout 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
@@ -236,13 +230,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp={temp}
-* The operating point starts from a warm sweep's nodeset, and vcore is checked.
-op
-if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
-  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
-  quit
-end
-print i(vmeas) > noise_op.txt
+""" + decks.vcore_check("xdut.vcore", "{vref}") + """print i(vmeas) > noise_op.txt
 noise v(nout) iin dec 10 {low:g} {high:g} 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum

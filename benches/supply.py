@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import arrhenius as macro_runs  # noqa: E402
-from faite import arrhenius, bench, edges, netlist, supply  # noqa: E402
+from faite import arrhenius, bench, decks, edges, netlist, supply  # noqa: E402
 
 WORKERS = int(os.environ.get("FAITE_WORKERS", 2))
 
@@ -48,7 +48,8 @@ STEP_AT_S = 50e-6
 # 1.7 ms periods need 400,000 steps, and its shifts up to 1 MHz were under 1e-4 in the run of 2026-12-23
 RING_CURRENTS = {"3p5na": 3.5e-9, "167na": 167e-9}
 RING_RIPPLE_LIMIT_HZ = {"3p5na": 1e5, "167na": 1e7}
-RING_HZ_PER_A = 170e9
+# The run's length is sized for the slowest ring constant, at ss, -20 C, so that every corner has its periods
+RING_HZ_PER_A = 120e9
 RING_ENABLE_S = 20e-6
 RING_SETTLE_S = 1e-3
 RING_PERIODS = 4
@@ -76,14 +77,7 @@ vpd pd 0 0
 xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 rfout fout 0 1meg
 
-* the ring's input diode on a rail at twice vref, and the nfet diode of its bias input
-vrail rail 0 {{2*{vref}}}
-xd1 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd2 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd3 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xd4 iload iload rail rail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnb xdut.ib_ring xdut.ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-vmeas iload xdut.iout 0
+""" + decks.RING_LOAD + """vmeas iload xdut.iout 0
 
 .option method=gear
 
@@ -91,13 +85,7 @@ vmeas iload xdut.iout 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The operating point starts from a warm sweep's nodeset, and vcore is checked.
-op
-if abs(v(xdut.vcore) - 7/3*{vref}) > 0.02
-  echo "error: vcore at $&v(xdut.vcore) V, off the core rail's level"
-  quit
-end
-{analysis}
+""" + decks.vcore_check("xdut.vcore", "{vref}") + """{analysis}
 .endc
 .end
 """
@@ -151,6 +139,12 @@ def guess_hz(process, temp_c, code):
     return float(f_0p2 * np.exp(per_code * (TAP_0P2[process] - code)))
 
 
+def ring_node(folder):
+    """Time, ring node n3 and half the ring's rail from a run's record."""
+    columns = edges.read_wave(folder / "ring_node.txt")
+    return columns["time"], edges.wave_column(columns, "n3"), 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+
+
 def tap_code(process, tap):
     return TAP_0P2[process] if tap == "0p2" else tap
 
@@ -172,9 +166,7 @@ def macro_frequency(setup, folder, code, vdd, expected):
                                       step=f"{1 / f / 1200:.3e}", stop=f"{stop:.4e}",
                                       maxstep=f"{1 / f / STEPS_PER_PERIOD:.3e}", out="ring_node.txt")
         bench.run_deck(folder, "run", deck, ["ring_node.txt"], operating_point=False)
-        columns = edges.read_wave(folder / "ring_node.txt")
-        time, node = columns["time"], edges.wave_column(columns, "n3")
-        level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+        time, node, level = ring_node(folder)
         crossings = edges.rising_crossings(time, node, level)
         late = crossings[crossings > ENABLE_S + settle]
         if late.size >= 2 * PERIODS + 1:
@@ -284,19 +276,10 @@ def front_transfer(setup, top, code, warm):
     return supply.worst_transfer(*supply.read_magnitude(folder / "dv_transfer.txt", "dv_mag"))
 
 
-RAIL_CHECK = """* The operating point starts from a warm sweep's nodeset, and vcore is checked.
-op
-if abs(v(vcore) - 7/3*{vref}) > 0.02
-  echo "error: vcore at $&v(vcore) V, off the core rail's level"
-  quit
-end
-"""
-
-
 def ring_deck(setup, current, case, analysis, hold="", step_at=STEP_AT_S):
     """The ring-alone deck, enabled at RING_ENABLE_S, or enabled throughout with ring node n1 held."""
     enable = f"pulse({setup['vdd']} 0 {RING_ENABLE_S} 1n 1n 1 2)" if not hold else "0"
-    check = RAIL_CHECK.format(vref=setup["vref"]) if hold else ""
+    check = decks.vcore_check("vcore", setup["vref"]) if hold else ""
     return RING_DECK.format(temp=setup["temp"], current=current, case=case, header=setup["header"],
                             netlist=setup["netlist"], supply=supply_source(setup, case, step_at),
                             iref=setup["iref"], vref=setup["vref"], enable=enable, hold=hold,
@@ -440,9 +423,7 @@ def macro_ripple(setup, folder, code, case, expected):
     deck = deck.replace(f"vsup vdd 0 {setup['vdd']}\n",
                         f"vsup vdd 0 {supply_source(setup, case, step_at=ENABLE_S + settle)}\n", 1)
     bench.run_deck(folder, "run", deck, ["ring_node.txt"], operating_point=False)
-    columns = edges.read_wave(folder / "ring_node.txt")
-    time, node = columns["time"], edges.wave_column(columns, "n3")
-    level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
+    time, node, level = ring_node(folder)
     return supply.mean_frequency(time, node, level, ENABLE_S + settle, least=MACRO_PERIODS - 2)
 
 

@@ -2,6 +2,21 @@
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from the runs named.
 
+## Simulation settings
+
+**ngspice's default gmin was a leakage of its own.** The default of 1e-12 S across every junction drew 18.7 pA through MB with its gate off at ss, -20 C, against 0.018 pA from the devices at 1e-15 S, and it moved the trim. Every configuration now sets gmin = 1e-15. The arrhenius bench on the same netlists (the pair, translinear loop and ring extracted, the rest schematic, every branch still on vdd) gave these rows before, in the clean-clone run of dd89cbb, and after, in `signoff sim` runs of d35c20f:
+
+| corner | trimmed tap | E0 error, eV | ln f deviation |
+|---|---|---|---|
+| tt, default gmin | 49 | 0.00120 | 0.01578 |
+| tt, gmin 1e-15 | 48 | 0.00134 | 0.00734 |
+| ss_cold, default gmin | 47 | 0.00237 | 0.01158 |
+| ss_cold, gmin 1e-15 | 47 | 0.00070 | 0.00668 |
+| ff_hot, default gmin | 49 | 0.00348 | 0.01956 |
+| ff_hot, gmin 1e-15 | 49 | 0.00057 | 0.01319 |
+
+The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), against 0.00305 eV before.
+
 ## Sensing pair
 
 **The 0.2 eV tap sat near code 50, not 42.** A scratch sweep of the core with an ideal ring load gave E0 = 0.184 eV at code 42 and 0.22 eV at code 55 at tt, because MA at 500 nA in a W/L = 11 unit is in moderate inversion and the effective slope factor is near 1.6. The arrhenius search starts at code 50, which leaves about 13 codes of range above the 0.2 eV setting.
@@ -84,9 +99,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A pd inverter on vdd carried the ripple into every clamp.** With the core rail in place, 50 mV at 10 MHz on vdd still moved IOUT at tap 0 by 0.0067 in ln (supply_ripple at tt), and an AC run put 1.8% of the ripple on id2 and 3.8% on g34. The clamps' gates sat on pdb, which an inverter on vdd holds at vdd, so their gate capacitance carried vdd's ripple into the nanoampere nodes. With pdb held quiet in the same run these fell to 0.6% and 0.8%. A second inverter on vcore now makes pdbc for every clamp on the core rail, and only the rail's own switches, which must be driven from vdd, keep pdb. A clamp with its gate at vcore is off at Vgs = 0, which leaks about 1 pA at ff, 100 C for W = 0.42 um and L = 0.5 um, but 5 nA for the bias block's W = 1 um, L = 0.15 um clamp on the iref mirror, which is now L = 1 um.
 
-**Newton found no enabled operating point at ss, -20 C.** Once the rail and the new ladder reference were wired, every op of the whole front end at ss, -20 C and at tt, -20 C and 1.62 V failed gmin and source stepping, and ngspice's default transient op of 10 us left vcore near 1.24 V. The same op with vcore forced converged, and a DC sweep that started at 100 C and stepped down to -20 C converged at every point. A transient from power-down reached vcore = 1.3994 V and rtop = 0.59987 V. Every bench that needs an enabled operating point therefore lets a failed op go on to the state 2 ms after a power-up with pd low (`optran 1 1 1 1u 2m 0`), checks that vcore lies within 20 mV of 7/3 of vref and stops otherwise, and the model's DC sweeps run from hot to cold. At ss, -20 C that state has vcore 6 mV low, held by the feedback divider's capacitors, and rtop and vga within 0.2 mV of the transient from power-down.
+**Newton found no enabled operating point at ss, -20 C.** Once the rail and the new ladder reference were wired, every op of the whole front end at ss, -20 C and at tt, -20 C and 1.62 V failed gmin and source stepping, and ngspice's transient op of 10 us left vcore near 1.24 V. The same op with vcore forced converged, and a transient from power-down reached vcore = 1.3994 V and rtop = 0.59987 V. A transient op of 2 ms reached 1.3938 V, but as the loop benches then read a loop gain at a point that was not a DC solution, the ring rail's phase at 1 mHz came out at 94 degrees. Every bench that needs an enabled operating point now sweeps the deck's DC solution down from 100 C to the corner's temperature, gives its last point as a nodeset of every node, and checks that vcore lies within 20 mV of 7/3 of vref.
 
-**Select gates on vcore weakened the tap tree.** The tap tree's gates were first driven from inverters on vcore, so that no gate carried vdd's ripple. At ss, -20 C the tree's mid-rail nodes then sat near both devices' thresholds, and the tree conducted so weakly that the operating point could not be found at all. The gates swing to vdd again, and only the pfet wells of the tree sit on vcore. The gates' overlap capacitance is a fraction of a femtofarad on each switch against the hundreds of femtofarads on vtap.
+**The tap tree rectified vdd's ripple into vtap.** With the clamps on pdbc, 50 mV at 10 MHz still shifted IOUT at tap 0 by 0.0066 in ln. Cycle means of the front end's nodes in that run put vtap 2.43 mV and vga 2.05 mV above the run without ripple, so dV fell by 0.37 mV. The select gates swung to vdd from inverters on vdd, and their ripple pumped charge through the switches into vtap, whose only DC path is the tree itself. A capacitor of 1 pF on the ladder's foot, which rippled most, left the figure at 0.0066. Select gates driven from inverters on vcore had been tried before and left the tree's mid-rail switches near their thresholds at ss, -20 C. The tree's nfets are now nfet_01v8_lvt, driven from two inverters on vcore, and the front end's largest shift at tt fell to 0.00018 (supply_ripple at tt). An off switch has its gate below its mid-rail nodes, so its leakage stays at the regular devices' level.
+
+**Every point of a DC sweep started from scratch under signoff's settings.** The first warm starts swept down from 100 C in 10 C steps and still failed at ss, -20 C. signoff runs ngspice with HSPICE compatibility (ngbehavior=hsa), under which every point of that sweep began again with gmin stepping, and 39 points fell back to the transient op. The same deck without signoff's .spiceinit converged at every point in 2 C steps, and its last point, given as a nodeset of every node, converged at once under signoff's settings. The warm sweeps and the model's DC chain sweeps therefore run without that .spiceinit. The op that a measurement reads still runs under signoff's settings, except in the chain sweeps, where vcore agreed to 0.06 mV with the settings' own op at ss, -20 C.
 
 ## Loops
 
