@@ -20,6 +20,8 @@ WORKERS = 2
 
 # DC chain: temperature sweep, the two fitted taps and a third that checks the fit
 SWEEP_C = (-20.0, 100.0, 10.0)
+# the chain's sweeps step down from hot in 2 C steps, which every point's operating point follows
+SWEEP_STEP_C = 2.0
 FIT_CODES = (41, 57)
 CHECK_CODE = fm.DEFAULT_CODE
 MODEL_FILE = "model.pickle"
@@ -328,7 +330,7 @@ class Runs:
         for code in codes:
             alters = "\n".join(f"alter vtap{bit} dc = {self.setup['vdd'] if code >> bit & 1 else 0}"
                                for bit in range(6))
-            sweeps.append(CHAIN_SWEEP.format(alters=alters, start=sweep[1], stop=sweep[0], step=-sweep[2],
+            sweeps.append(CHAIN_SWEEP.format(alters=alters, start=sweep[1], stop=sweep[0], step=-SWEEP_STEP_C,
                                              code=code))
         if header is not None:
             folder.mkdir(parents=True, exist_ok=True)
@@ -341,9 +343,13 @@ class Runs:
         for code in codes:
             temps, values = columns(folder / f"chain_c{code}.txt", "temp-sweep",
                                     ["i(vi1)", "i(vid2)", "i(vid1)", "i(viref)", "i(vmeas)", "dv"])
-            rising = np.argsort(temps)
-            tables[code] = dict(zip(("i1", "id2", "id1", "iref", "iout", "dv"), (value[rising] for value in values)),
-                                temps=temps[rising])
+            # Keep the sweep's points at the asked temperatures, coldest first
+            wanted = np.arange(sweep[0], sweep[1] + sweep[2] / 2, sweep[2])
+            kept = [int(np.argmin(np.abs(temps - temp))) for temp in wanted]
+            if any(abs(temps[index] - temp) > 1e-3 for index, temp in zip(kept, wanted)):
+                raise edges.MeasurementError(f"the chain sweep at code {code} missed one of {wanted}")
+            tables[code] = dict(zip(("i1", "id2", "id1", "iref", "iout", "dv"), (value[kept] for value in values)),
+                                temps=temps[kept])
         return tables
 
     def leakage(self):
