@@ -2,7 +2,6 @@
 """Arrhenius trim and fit on the whole analog macro"""
 
 import concurrent.futures
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -110,7 +109,18 @@ def simulate(setup, temp_c, code):
         level = 0.5 * float(np.median(edges.wave_column(columns, "rail")))
         crossings = edges.rising_crossings(time, node, level)
         # The first two crossings come while IOUT settles, so two more than the measurement uses are asked for.
-        if crossings.size >= 2 * PERIODS + 3 or attempt == 2:
+        # The rail's rise at enable can put glitches on n3 that count as crossings, so a run with enough of
+        # them whose last periods still move runs again too.
+        if crossings.size >= 2 * PERIODS + 3:
+            try:
+                return arrhenius.frequency(time, node, level, periods=PERIODS)
+            except arrhenius.NotSettled as error:
+                if attempt == 2:
+                    raise
+                stop += (SETTLE_PERIODS + 2 * PERIODS) * float(crossings[-1] - crossings[-2])
+                print(f"{temp_c:+.0f} C, tap {code}: {error}, running again for {stop * 1e3:.1f} ms", flush=True)
+                continue
+        if attempt == 2:
             return arrhenius.frequency(time, node, level, periods=PERIODS)
 
         # Run again, long enough for the ring that this run saw
@@ -128,9 +138,7 @@ def sweep(setup, pool, temps, code):
 
 def main():
     setup = bench.corner("arrhenius")
-    # two simulations at once, since signoff already runs corners and samples side by side
-    workers = int(os.environ.get("FAITE_WORKERS", 2))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
         # measure the start code at 0 and 100 C
         code = START_CODE
         trims = []

@@ -15,9 +15,6 @@ sys.path.insert(0, str(ROOT))
 from faite import arrhenius, bench, decks, edges, netlist  # noqa: E402
 from model import faite_model as fm  # noqa: E402
 
-# two simulations at once, since signoff already runs corners side by side
-WORKERS = 2
-
 # DC chain: temperature sweep, the two fitted taps and a third that checks the fit
 SWEEP_C = (-20.0, 100.0, 10.0)
 # the chain's sweeps step down from hot in 2 C steps, which every point's operating point follows
@@ -580,7 +577,7 @@ def main():
         check_temps = fm.FIT_TEMPS if typical else (float(os.environ["SIGNOFF_TEMP"]),)
     except (KeyError, ValueError) as error:
         sys.exit(f"model: the corner's name or temperature is missing or garbled: {error}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
         try:
             if parts:
                 report_pair(Runs(setup), pool)

@@ -25,6 +25,13 @@ def corner(bench):
         sys.exit(f"{bench}: {missing} is not set; run this through signoff")
 
 
+# Simulations that one command bench runs at once. signoff already runs benches, corners and samples side by
+# side, one to a core, and more simulations than cores cost CPU time: one arrhenius run at ss, 0 C took 23.4
+# CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores of 2026-12-24.
+# FAITE_WORKERS raises it for a bench run alone.
+WORKERS = int(os.environ.get("FAITE_WORKERS", 1))
+
+
 class SimulationError(RuntimeError):
     """A simulation failed or left no result."""
 

@@ -21,3 +21,17 @@ if abs(v({node}) - 7/3*{vref}) > 0.02
   quit
 end
 """
+
+
+def ring_release(node):
+    """Lines that hold ring node n1 low through a switch for the operating point and let go 10 ns into a run.
+
+    A free ring has only its balanced state as an operating point, which Newton did not find for the whole
+    macro at 100 C; held, the ring is a chain of settled inverters. Open, the switch leaves 1e-15 S, as gmin.
+    """
+    return f"""* ring node n1 held low for the operating point, let go 10 ns into the run
+vrelease release 0 pulse(1 0 10n 1n 1n 1 2)
+vhold hold 0 0
+shold {node} hold release 0 swrelease
+.model swrelease sw vt=0.5 vh=0.2 ron=1k roff=1e15
+"""

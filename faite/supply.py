@@ -22,9 +22,10 @@ def largest(figures):
     return case, abs(figures[case])
 
 
-def whole_cycles(time, start, period):
-    """Start and end of the longest run of whole periods from start that the record holds."""
-    cycles = int(np.floor((time[-1] - start) / period * (1 + 1e-9)))
+def whole_cycles(time, start, period, stop=None):
+    """Start and end of the longest run of whole periods from start that the record holds, up to stop."""
+    end = time[-1] if stop is None else min(stop, time[-1])
+    cycles = int(np.floor((end - start) / period * (1 + 1e-9)))
     if not period > 0 or start < time[0] or cycles < 1:
         raise MeasurementError(f"the record holds no whole period of {period:.3g} s after {start:.3g} s")
     return start, start + cycles * period
@@ -40,7 +41,7 @@ def cycle_mean(time, values, start, stop):
     return float((ends[1] - ends[0]) / (stop - start))
 
 
-def ripple_current_shift(time, current, reference_time, reference_current, start, period):
+def ripple_current_shift(time, current, reference_time, reference_current, start, period, stop=None):
     """ln of the current's mean over whole ripple periods from start, against the reference run's mean.
 
     Both means are taken over the same span, so a drift that the two runs share
@@ -48,11 +49,21 @@ def ripple_current_shift(time, current, reference_time, reference_current, start
     """
     time, current = checked_waveform(time, current)
     reference_time, reference_current = checked_waveform(reference_time, reference_current)
-    first, last = whole_cycles(time, start, period)
+    first, last = whole_cycles(time, start, period, stop)
     if reference_time[-1] * (1 + 1e-12) < last or reference_time[0] > first:
         raise MeasurementError("the reference run does not cover the span of whole ripple periods")
     return log_shift(cycle_mean(reference_time, reference_current, first, last),
                      cycle_mean(time, current, first, last))
+
+
+def settled_shift(earlier, later, tolerance):
+    """The later of two shifts taken over consecutive spans, once it agrees with the earlier within tolerance."""
+    earlier, later, tolerance = float(earlier), float(later), float(tolerance)
+    if not (np.isfinite(earlier) and np.isfinite(later) and tolerance > 0):
+        raise MeasurementError(f"no settled shift from {earlier} and {later}")
+    if abs(later - earlier) > tolerance:
+        raise MeasurementError(f"the shift still moves from {earlier:.4g} to {later:.4g} between spans")
+    return later
 
 
 def mean_frequency(time, volts, level, start, least=3):

@@ -76,6 +76,37 @@ def test_ripple_shift_with_a_short_reference_fails():
         supply.ripple_current_shift(time, current, time[:20000], current[:20000], 100e-6, 1e-5)
 
 
+def test_ripple_shift_up_to_a_stop():
+    print("A shift that starts at 150 us reads zero over the span before it and the shift after it")
+    time, current = ripple_record(0.0)
+    reference_time, reference = ripple_record(0.0, amplitude=0.0)
+    current = np.where(time >= 150e-6, current * 1.02, current)
+    before = supply.ripple_current_shift(time, current, reference_time, reference, 100e-6, 1e-5, stop=150e-6)
+    after = supply.ripple_current_shift(time, current, reference_time, reference, 150e-6, 1e-5)
+    assert abs(before) < 2e-5
+    assert after == pytest.approx(np.log(1.02), abs=2e-5)
+
+
+@pytest.mark.parametrize("order", [(0.004, 0.0045), (0.0045, 0.004), (-0.004, -0.0045)])
+def test_settled_shift_takes_the_later_span(order):
+    print("Two spans within the tolerance give the later one, whichever is larger and whatever the sign")
+    assert supply.settled_shift(*order, 1e-3) == order[1]
+
+
+@pytest.mark.parametrize("order", [(0.002, 0.004), (0.004, 0.002), (0.001, -0.001)])
+def test_settled_shift_still_moving_fails(order):
+    print("Spans 2e-3 apart, against a tolerance of 1e-3, have not settled")
+    with pytest.raises(MeasurementError):
+        supply.settled_shift(*order, 1e-3)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 0.0), (0.0, float("inf")), (0.0, 0.0, 0.0)])
+def test_settled_shift_of_no_number_fails(values):
+    earlier, later, *rest = values
+    with pytest.raises(MeasurementError):
+        supply.settled_shift(earlier, later, rest[0] if rest else 1e-3)
+
+
 def test_mean_frequency_known_answer():
     print("A 1 kHz sine crossing half its swing reads 1 kHz")
     time = np.linspace(0.0, 10e-3, 100001)
