@@ -80,14 +80,26 @@ def warm_start(folder, name, deck, temp_c, hot_c=100.0, step_c=2.0):
     HSPICE compatibility (ngbehavior=hsa) every point of the sweep fell back
     to gmin stepping and failed at ss, -20 C. From the nodeset the deck's own
     operating point then converges at once under signoff's settings.
+
+    The sweep's result is only a starting guess: at tt, 1.62 V with low
+    passives its first point at 100 C needed ngspice's transient op, and the
+    points after it converged. What a bench reads comes from the deck's own
+    operating point, which run_deck fails if it needs the transient op, and
+    from the deck's check of vcore.
     """
     start = deck.index(".control")
     end = deck.index(".endc", start)
     count = max(1, int(round((hot_c - temp_c) / step_c)))
     step = (hot_c - temp_c) / count if hot_c != temp_c else 1.0
+    # The sweep ends half a step past the temperature, so that rounding does not drop its last point
     sweep = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"dc temp {hot_c} {temp_c} {-step:.6g}\nwrdata {WARM_FILE} all\n")
-    run_deck(folder, f"{name}_warm", deck[:start] + sweep + deck[end:], [WARM_FILE], spiceinit=False)
+             f"dc temp {hot_c} {temp_c - step / 2:.6g} {-step:.6g}\nwrdata {WARM_FILE} all\n")
+    run_deck(folder, f"{name}_warm", deck[:start] + sweep + deck[end:], [WARM_FILE], operating_point=False,
+             spiceinit=False)
+    names, data = read_table(folder / WARM_FILE, "temp-sweep", least=1)
+    if abs(data[-1, 0] - temp_c) > step / 4:
+        raise SimulationError(f"the warm sweep of {name} ended at {data[-1, 0]:.3f} C, not {temp_c:.3f} C; "
+                              f"see {folder}/{name}_warm.log")
     include = folder / f"{name}_nodeset.inc"
     include.write_text(nodeset_lines(folder / WARM_FILE))
     return f".include {include}\n"

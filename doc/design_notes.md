@@ -105,6 +105,8 @@ The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), agains
 
 **Every point of a DC sweep started from scratch under signoff's settings.** The first warm starts swept down from 100 C in 10 C steps and still failed at ss, -20 C. signoff runs ngspice with HSPICE compatibility (ngbehavior=hsa), under which every point of that sweep began again with gmin stepping, and 39 points fell back to the transient op. The same deck without signoff's .spiceinit converged at every point in 2 C steps, and its last point, given as a nodeset of every node, converged at once under signoff's settings. The warm sweeps and the model's DC chain sweeps therefore run without that .spiceinit. The op that a measurement reads still runs under signoff's settings, except in the chain sweeps, where vcore agreed to 0.06 mV with the settings' own op at ss, -20 C.
 
+**The warm sweep's first point needed the transient op at two crossings.** In the crossings run of 2026-12-24 03:09 UTC, the supply sensitivity at tt with low passives and at ff, 100 C, 1.62 V with high passives stopped on the warm start: the sweep's op at 100 C fell back to ngspice's transient op, which the bench takes as a failed operating point, though every point after it converged by Newton. The same run showed that the sweep stopped one point short, at 29.0 C for 27 C, because its step was rounded. The sweep is only a starting guess, so the warm start now accepts its transient op, while the op that a bench reads must still converge without it and vcore must pass its check. The sweep now ends half a step past its temperature, and a last point more than a quarter step from it fails. Both crossings then gave 6.7e-5 and 1.1e-4 (`signoff sim` of crossings/faite_crossings.toml).
+
 ## Loops
 
 **A break at the pass device's gate saw a local positive loop.** Splitting the rail regulator at XPASS's gate, with the Miller capacitor on the OTA side, gave a loop gain at ff_hot and tap 0 whose phase rose to +277 degrees while its magnitude fell, the mark of right-half-plane poles. With the gate held, the OTA drives the rail through the Miller capacitor, and the rail drives the OTA through the divider, a loop that does not pass that break. A current step on the rail in the closed loop settled without ringing. The break is now at the rail, between the pass device with its Miller capacitor and the load, as the servo's is at its output, and the smallest margin over the four cases was 66.0 to 68.5 degrees at the three corners on the extracted ring (the run of e40b234 in the README).
@@ -127,6 +129,29 @@ The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), agains
 
 **Arrhenius runs timed fout at a three-hundredth of a period.** fout's edges come from the Schmitt trigger, which at a coarser step places each edge only to within a step, so the bench ran at a three-hundredth of a ring period over eleven periods and a whole sign-off spent most of its CPU time there. Ring node n3 ramps steadily through half the rail, and linear interpolation places its crossing well inside a step. In a run at 100 C on the extracted cells, its periods agreed to 0.02% at a hundredth of a period, against 1% for fout, and the period was 0.3% longer than at a three-hundredth. That error follows the step, which is the same fraction of a period at every temperature, so it leaves the fit's slope nearly alone. The bench now times n3 at a hundredth of a period over two groups of two periods, with the default charge tolerance, because it counts no fout edge. At tt the trim and fit gave 0.0012 eV and a deviation of 0.0158 in 5.2 CPU-minutes, against 0.00128 eV and 0.0167 before (the `signoff sim` run of 2026-12-23 at 09:31 UTC).
 
+## Supply benches
+
+**The count followed the supply.** With every branch on vdd, the whole macro's ring frequency moved with the supply and its ripple. The core rail, the quiet clamp drive and the low-threshold tap tree (Core rail, above) brought the rows from the first to the second line of this table, at tt with the 0.2 eV tap, from `signoff sim` runs of d35c20f and of the work tree that became b840e2b:
+
+| run | supply_sensitivity, 0.2 eV tap | tap 0 | front end, 0.2 eV tap: 100 kHz ripple | worst ripple frequency | 100 mV step |
+|---|---|---|---|---|---|
+| every branch on vdd (d35c20f) | 0.0989 | 0.0743 | 0.537 | 0.488 at 141 kHz | 0.113 |
+| core rail (work tree before b840e2b) | 0.000137 | 0.000142 | under 0.00018 | 0.00018 at 158 kHz | see below |
+
+At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
+
+**The sensitivity bench waited 3 ms a tap and ran out of time at ff_hot.** Each whole-macro run began in power-down, was enabled at 100 us and then waited 3 ms before timing the ring, which at tap 0 and ff_hot is some 450 periods of a 148 kHz ring at a hundredth of a period a step. In the CI run of 8233a7f the bench passed its 30 minutes at ff_hot. The runs now start from the enabled macro's operating point, with ring node n1 held low for the op by a switch that lets it go 10 ns into the run, and time three periods after three periods of settling, with a drift check that runs longer where they still move. At ss_cold the periods were steady within 3e-4 from the first one after the release, and the bench at tt took 131 CPU-seconds against 603.
+
+**A free ring had no operating point at 100 C.** The op of the whole enabled macro with the ring free failed Newton at 100 C: a ring has only its unstable middle point as a DC solution. Every run that starts an enabled ring from its operating point now holds n1 low with a switch for the op (decks.ring_release).
+
+**A ring run's period followed its step.** At 167 nA and tt the ring-alone period read 41.75 us at a largest step of 0.5 us and 41.48 us at 25 ns. The ripple cases run at a step set by the ripple, and against a steady run at the ring's own coarser step they read shifts of 0.0026 to 0.0064 that were the step's. Each ring case and each whole-macro record is now judged against a steady run at its own largest step, and the ring's shifts fell under 1e-4 at ss_cold.
+
+**The front end's ripple figure was a mean over an unchecked span.** It was IOUT's mean over 100 us after 300 us of settling, whether or not IOUT had settled. The front end now starts from its operating point with the ripple on, and its mean over a span of whole ripple periods must match the mean over the span before within 1e-3, a tenth of the rows' limit; a span that still moves fails the bench. With spans of 10 us after 50 us the bench costs less, and at tt the 10 MHz mean moved by 1.5e-6 between 50 and 400 us.
+
+**The step's figure read the step's own transient.** At ss, -20 C and tap 47, IOUT rose 2.6% 5 us after the 100 mV step, was 1% low 20 us after it and lay within 7e-6 of the steady run from 200 us on (supply_ripple at ss_cold, 2026-12-24). A mean over the 20 us after the step read 0.0077, a figure of where the transient stood when the span ended. A count integrates the ring over a window, so the figure is now IOUT's mean over the shortest window, 128 cycles of the 32.768 kHz clock, after the step against the steady run's over the same span: 1.1e-5 in that run.
+
+**An Arrhenius point stopped on glitches at enable.** In the CI run of 8233a7f a mismatch sample at tt ran its ring at 100 C and tap 49 at half the frequency the bench expected. The rail's rise at enable put two glitches on n3 that counted as crossings, so the run had enough crossings but its last periods had not settled, and the bench stopped. A run whose periods still move now runs again, longer by the periods it lacked, up to twice.
+
 ## Logic
 
 **The Icarus bridge carries 32 bits a port.** acc read as 784 times 2^32 in the first cosimulation. The d_cosim build wraps faite_logic in faite_logic_cosim, which splits acc into two 32-bit halves.
@@ -145,3 +170,4 @@ The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), agains
 
 **The sign-off overran its CPU budget.** The run that CI failed on took 56 minutes and 238 CPU-minutes, mostly in the Arrhenius runs at a three-hundredth of a period and in whole-circuit runs whose clock cut every step (both above). With those fixed, the clean-clone run of dd89cbb took 26 minutes and 153 CPU-minutes.
 
+**The sign-off overran its CPU budget again.** The CI run of 8233a7f, the first with the core rail, took 2893 s and 291 CPU-minutes and failed: the supply sensitivity at ff_hot ran out of time (above), and the supply benches ran two simulations each beside signoff's own parallel corners and samples. One arrhenius simulation took 23.4 CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores, so running more simulations than cores costs CPU time as well as wall time. Every bench now runs one simulation at a time unless FAITE_WORKERS says otherwise, and the supply benches start from operating points (above).
