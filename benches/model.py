@@ -153,6 +153,9 @@ cwire fout 0 20f
 
 * Gear integration, as an option card so that every reset keeps it
 .option method=gear
+* KLU takes about 29% less CPU time than Sparse 1.3 on the whole macro, with ring periods within 4e-5
+* (an arrhenius run at tt, 0 C). It breaks .noise, which this deck does not run.
+.option klu
 
 * Charge tolerance below the charge of a Schmitt node
 * At the default 10 fC a coarse step can jump the Schmitt's few-fF output into its middle state and back.
@@ -191,6 +194,9 @@ xdut vdd 0 iref vref pd tap0 tap1 tap2 tap3 tap4 tap5 fout faite_analog
 
 * Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
+* KLU takes about 29% less CPU time than Sparse 1.3 on the whole macro, with ring periods within 4e-5
+* (an arrhenius run at tt, 0 C). It breaks .noise, which this deck does not run.
+.option klu
 
 * Charge tolerance below the charge of a Schmitt node
 .option chgtol=1e-16

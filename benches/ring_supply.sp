@@ -31,6 +31,9 @@ Cwire fout 0 20f
 
 * Gear integration, as an option card so that every reset keeps it
 .option method=gear
+* KLU takes about 29% less CPU time than Sparse 1.3 on the whole macro, with ring periods within 4e-5
+* (an arrhenius run at tt, 0 C). It breaks .noise, which this deck does not run.
+.option klu
 
 * Charge tolerance below the charge of a Schmitt node
 * At the default 10 fC a step of a hundredth of a ring period can jump the Schmitt's few-fF output

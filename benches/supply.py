@@ -96,6 +96,7 @@ rfout fout 0 1meg
 """ + decks.RING_LOAD + """vmeas iload xdut.iout 0
 
 .option method=gear
+* Sparse 1.3: KLU can't take the .nodeset lines that start this deck
 
 .control
 set num_threads=1
@@ -136,6 +137,7 @@ xloadp fout_b fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19
 cwire fout 0 20f
 {hold}
 .option method=gear
+* Sparse 1.3: KLU can't take the .nodeset lines that start this deck
 
 .control
 set num_threads=1
@@ -178,8 +180,8 @@ def enabled_macro_deck(setup, code, vdd, stop, maxstep):
     deck = macro_runs.DECK.format(temp=setup["temp"], code=code, header=setup["header"],
                                   netlist=setup["netlist"], root=ROOT, vdd=vdd, iref=setup["iref"],
                                   vref=setup["vref"], enable=ENABLE_S, taps=tap_lines(code),
-                                  step=f"{maxstep / 4:.3e}", stop=f"{stop:.4e}", maxstep=f"{maxstep:.3e}",
-                                  out="ring_node.txt")
+                                  solver=macro_runs.SPARSE, step=f"{maxstep / 4:.3e}", stop=f"{stop:.4e}",
+                                  maxstep=f"{maxstep:.3e}", out="ring_node.txt")
     enable = f"vpd pd_s 0 pulse({vdd} 0 {ENABLE_S} 1n 1n 1 2)\n"
     if enable not in deck:
         raise netlist.NetlistError("the macro deck's enable source is not where the supply bench expects it")

@@ -50,6 +50,9 @@ cwire fout 0 20f
 
 * Gear integration, because trapezoidal steps ring on the Schmitt trigger's nodes at a coarse step
 .option method=gear
+* KLU takes about 29% less CPU time than Sparse 1.3 on the whole macro, with ring periods within 4e-5
+* (an arrhenius run at tt, 0 C). It breaks .noise, which this deck does not run.
+.option klu
 
 * Bridge the pins into the logic
 Ainputs [rst_n fout pd nsel1 nsel0 wsel2 wsel1 wsel0 clear]

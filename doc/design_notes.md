@@ -171,3 +171,9 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 **The sign-off overran its CPU budget.** The run that CI failed on took 56 minutes and 238 CPU-minutes, mostly in the Arrhenius runs at a three-hundredth of a period and in whole-circuit runs whose clock cut every step (both above). With those fixed, the clean-clone run of dd89cbb took 26 minutes and 153 CPU-minutes.
 
 **The sign-off overran its CPU budget again.** The CI run of 8233a7f, the first with the core rail, took 2893 s and 291 CPU-minutes and failed: the supply sensitivity at ff_hot ran out of time (above), and the supply benches ran two simulations each beside signoff's own parallel corners and samples. One arrhenius simulation took 23.4 CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores, so running more simulations than cores costs CPU time as well as wall time. Every bench now runs one simulation at a time unless FAITE_WORKERS says otherwise, and the supply benches start from operating points (above).
+
+**A run from the operating point found the core rail off its level in mismatch samples.** To cut the Arrhenius runs' cost, they were started from the enabled macro's operating point, as the supply bench's are. At tt the nominal run gave the same trim and figures, but three of five mismatch samples stopped on the vcore check: their operating points at 0 C put vcore at 1.346, 1.450 and 1.363 V, and the other two at 1.385 and 1.412 V, against 1.401 V nominal. At DC the divider's stack of low-threshold pfet diodes sets fb, and a DC sweep of the same samples without signoff's .spiceinit gave 1.336 to 1.406 V. The transient runs from power-down see the capacitive divider's level for seconds, so no bench that runs today has seen the rail's DC level over mismatch. The Arrhenius runs start from power-down again, and the rail's level over mismatch is open in signoff/pending (core_rail_mismatch).
+
+**A coarser step cost more.** At 50 steps a ring period instead of 100, the Arrhenius runs at tt took 30% fewer time points (877 against 1249 at 0 C) but 2361 CPU-seconds against 2012 for the nominal run and five samples, because each step took more Newton iterations. The step stays at a hundredth of a period.
+
+**ngspice's Sparse 1.3 solver cost a quarter of the whole-macro runs.** ngspice 45 here uses Sparse 1.3 unless told otherwise. With `.option klu` the same Arrhenius run at tt, 0 C took 22.1 CPU-seconds against 30.8, with ring periods within 4e-5, and the nominal run and five samples at tt took 1510 CPU-seconds against 2012, with the same trims and E0 errors to 1e-5 eV. The Arrhenius, system, modes, ring, start-up, power and model decks now use KLU. The supply benches' decks keep Sparse, because they start from a warm .nodeset, which KLU can't take: with it the supply sensitivity at tt stopped on "doAnalyses: out of memory" after the warning that KLU cannot create a matrix element for a .nodeset. The model's noise deck keeps Sparse too, because KLU breaks .noise.
