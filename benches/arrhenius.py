@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from faite import arrhenius, bench, edges  # noqa: E402
 
 TARGET_EV = 0.2
-START_CODE = 49
+# The trim at 27 C chose tap 48 at tt and ff_hot and tap 47 at ss_cold (arrhenius, 2026-12-24)
+START_CODE = 48
 TRIM_TEMPS = (0.0, 100.0)
 FIT_TEMPS = (-20.0, 0.0, 20.0, 40.0, 60.0, 80.0, 100.0)
 ENABLE_S = 100e-6
@@ -81,21 +82,41 @@ def expected_hz(temp_c):
     return F_27C_HZ * float(np.exp(-TARGET_EV * (x[0] - x[1])))
 
 
-def run_length(temp_c):
+# Change of ln f per tap code near the 0.2 eV tap, which falls with temperature (supply_sensitivity, 2026-12-24)
+LN_F_PER_CODE = 0.0985
+LN_F_PER_CODE_PER_C = -1.97e-4
+
+
+def other_code_hz(measured, code, new_code):
+    """Frequencies expected at new_code from those measured at code, at the same temperatures."""
+    return {temp: f * float(np.exp((LN_F_PER_CODE + LN_F_PER_CODE_PER_C * (temp - 27.0)) * (code - new_code)))
+            for temp, f in measured.items()}
+
+
+def line_hz(f_cold, f_hot, temps, t_cold=0.0, t_hot=100.0):
+    """Frequencies expected at temps on the Arrhenius line through two measured ones."""
+    x = arrhenius.reciprocal_kt([t_cold, t_hot] + list(temps))
+    slope = np.log(f_hot / f_cold) / (x[1] - x[0])
+    return {temp: float(f_cold * np.exp(slope * (value - x[0]))) for temp, value in zip(temps, x[2:])}
+
+
+def run_length(f):
     # Settling scales with 1/IOUT and so with the period.
-    f = expected_hz(temp_c)
-    return ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f, f
+    return ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f
 
 
-def simulate(setup, temp_c, code):
+def simulate(setup, temp_c, code, expected=None):
     """Ring frequency at one temperature and tap, running longer when the ring is slower than expected.
 
-    A mismatch sample can run the untrimmed ring at half the nominal frequency or less, so a run that
-    ends with too few edges is repeated, at most twice, for the length that its own edges ask for.
+    A run is sized for the frequency expected from the bench's earlier runs, or from the nominal line
+    for the first. A mismatch sample can run the untrimmed ring at half the nominal frequency or less,
+    so a run that ends with too few edges is repeated, at most twice, for the length that its own edges
+    ask for.
     """
     folder = setup["folder"] / f"t{temp_c:+.0f}_c{code}"
     folder.mkdir(parents=True, exist_ok=True)
-    stop, f = run_length(temp_c)
+    f = expected if expected is not None else expected_hz(temp_c)
+    stop = run_length(f)
     taps = "\n".join(
         f"vtap{bit} tap{bit}_s 0 {setup['vdd'] if code >> bit & 1 else 0}\nrtap{bit} tap{bit}_s tap{bit} 1k"
         for bit in range(6))
@@ -132,13 +153,14 @@ def simulate(setup, temp_c, code):
         # Run again, long enough for the ring that this run saw
         slower = (crossings[-1] - crossings[-2]) * f if crossings.size >= 3 else 3.0
         f = f / max(slower, 1.5)
-        stop = ENABLE_S + (SETTLE_PERIODS + 2 * PERIODS + 2) / f
+        stop = run_length(f)
         print(f"{temp_c:+.0f} C, tap {code}: {crossings.size} crossings, running again for {stop * 1e3:.1f} ms",
               flush=True)
 
 
-def sweep(setup, pool, temps, code):
-    jobs = {temp: pool.submit(simulate, setup, temp, code) for temp in temps}
+def sweep(setup, pool, temps, code, expected=None):
+    expected = expected or {}
+    jobs = {temp: pool.submit(simulate, setup, temp, code, expected.get(temp)) for temp in temps}
     return {temp: job.result() for temp, job in jobs.items()}
 
 
@@ -159,8 +181,8 @@ def main():
         for _ in range(2):
             if next_code == code:
                 break
+            f = sweep(setup, pool, TRIM_TEMPS, next_code, other_code_hz(f, code, next_code))
             code = next_code
-            f = sweep(setup, pool, TRIM_TEMPS, code)
             e0 = arrhenius.two_point_e0(f[0.0], f[100.0])
             print(f"tap {code}: two-point E0 {e0:.4f} eV", flush=True)
             trims.append((code, e0))
@@ -168,7 +190,7 @@ def main():
 
         # fit over the whole range at the trimmed code
         rest = [t for t in FIT_TEMPS if t not in TRIM_TEMPS]
-        f.update(sweep(setup, pool, rest, code))
+        f.update(sweep(setup, pool, rest, code, line_hz(f[0.0], f[100.0], rest)))
     freqs = [f[t] for t in FIT_TEMPS]
     e0_fit, _, deviation = arrhenius.arrhenius_fit(FIT_TEMPS, freqs)
 

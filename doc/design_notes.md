@@ -19,7 +19,7 @@ The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), agains
 
 ## Sensing pair
 
-**The 0.2 eV tap sat near code 50, not 42.** A scratch sweep of the core with an ideal ring load gave E0 = 0.184 eV at code 42 and 0.22 eV at code 55 at tt, because MA at 500 nA in a W/L = 11 unit is in moderate inversion and the effective slope factor is near 1.6. The arrhenius search starts at code 50, which leaves about 13 codes of range above the 0.2 eV setting.
+**The 0.2 eV tap sat near code 50, not 42.** A scratch sweep of the core with an ideal ring load gave E0 = 0.184 eV at code 42 and 0.22 eV at code 55 at tt, because MA at 500 nA in a W/L = 11 unit is in moderate inversion and the effective slope factor is near 1.6. The arrhenius search now starts at code 48, where the core-rail chain trimmed at tt and ff_hot (47 at ss_cold), which leaves 15 codes of range above the 0.2 eV setting.
 
 **Cascodes on the pair slowed start-up.** A cascode on MB moves its drain node by the log of the current at enable, and that node carries 16 units of drain junction, so its time constant at 0.8 nA was about 8 ms. MA is a plain diode and MB's drain goes straight to the translinear input. The drain-voltage difference costs about 12% of ID2 through DIBL, which is almost the same at every temperature, and a scratch sweep showed no change in linearity between drain levels of 0.8 and 1.4 V.
 
@@ -173,6 +173,8 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 **The sign-off overran its CPU budget again.** The CI run of 8233a7f, the first with the core rail, took 2893 s and 291 CPU-minutes and failed: the supply sensitivity at ff_hot ran out of time (above), and the supply benches ran two simulations each beside signoff's own parallel corners and samples. One arrhenius simulation took 23.4 CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores, so running more simulations than cores costs CPU time as well as wall time. Every bench now runs one simulation at a time unless FAITE_WORKERS says otherwise, and the supply benches start from operating points (above).
 
 **A run from the operating point found the core rail off its level in mismatch samples.** To cut the Arrhenius runs' cost, they were started from the enabled macro's operating point, as the supply bench's are. At tt the nominal run gave the same trim and figures, but three of five mismatch samples stopped on the vcore check: their operating points at 0 C put vcore at 1.346, 1.450 and 1.363 V, and the other two at 1.385 and 1.412 V, against 1.401 V nominal. At DC the divider's stack of low-threshold pfet diodes sets fb, and a DC sweep of the same samples without signoff's .spiceinit gave 1.336 to 1.406 V. The transient runs from power-down see the capacitive divider's level for seconds, so no bench that runs today has seen the rail's DC level over mismatch. The Arrhenius runs start from power-down again, and the rail's level over mismatch is open in signoff/pending (core_rail_mismatch).
+
+**The Arrhenius runs were sized from the nominal line.** Each run's length came from the nominal ring's frequency at its temperature, so a run at another tap, or a mismatch sample whose ring ran slower, ended with too few crossings and ran again, and the nominal runs and five samples at tt, ss_cold and ff_hot reran 12 of some 160 runs. The runs at a second tap are now sized from the first tap's measured frequencies and the measured change of ln f per code (0.0985 at 27 C, falling by 2e-4 per C), and the fit's temperatures from the Arrhenius line through the measured 0 and 100 C points; the search starts at tap 48. At ss_cold the same nominal run and samples then reran 3 runs, all at the first tap, and took 1192 CPU-seconds against 1799 (arrhenius at ss_cold, 2026-12-24, alone on the machine against beside ff_hot).
 
 **A coarser step cost more.** At 50 steps a ring period instead of 100, the Arrhenius runs at tt took 30% fewer time points (877 against 1249 at 0 C) but 2361 CPU-seconds against 2012 for the nominal run and five samples, because each step took more Newton iterations. The step stays at a hundredth of a period.
 
