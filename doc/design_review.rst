@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4. A review of the first whole-circuit landing added D1 to D5, and the revised plan that answers them (Revised plan: ring output, servo loop and loop evidence) was read once more by a reviewer who had only the specification and that plan, which added P1 to P9. A review of the signed-off macro, with runs that no bench in CI made, added S1 to S12, and a reading of the plan that answers it with a core rail added V1 to V4. S4 to S12 are answered in later work and stand open in signoff/pending under the keys named.
+The plan was read against the specification by reviewers who had no part in it, working each case by hand at the worst corner. The table keeps every fault they showed, with its fix and the run or test that now covers it. A second reading of the plan added the cases C1 to C4. A review of the first whole-circuit landing added D1 to D5, and the revised plan that answers them (Revised plan: ring output, servo loop and loop evidence) was read once more by a reviewer who had only the specification and that plan, which added P1 to P9. A review of the signed-off macro, with runs that no bench in CI made, added S1 to S12, and a reading of the plan that answers it with a core rail added V1 to V4. S4 to S12 are answered in later work and stand open in signoff/pending under the keys named. The rows named for S1 to S3 and V1 to V4 were met at tt, ss_cold and ff_hot in the clean-clone CI run of 5f079d7 on 2026-12-24, whose figures the README gives, and at the six crossings of the ranges in a run of `make crossings` on the same circuits and benches.
 
 .. list-table::
    :header-rows: 1

@@ -37,21 +37,21 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operation, the tr
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone of commit dd89cbb with an empty HOME, started at 12:39 UTC on 2026-12-23 on 8 cores. It ended with SIGNOFF PASS on all four configurations and exit status 0, in 1,547 s of wall time and 153 CPU-minutes (152 user and 1.1 system). The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads. signoff's table calls every row that any schematic took part in "met on the schematic".
+The figures below come from a run of `.ci/run` in a fresh clone of commit 5f079d7 with an empty HOME, started at 05:52 UTC on 2026-12-24 on 8 cores. It ended with SIGNOFF PASS on all four configurations and exit status 0, in 1,233 s of wall time and 156 CPU-minutes (153.0 user and 2.8 system). Every figure is on the core rail, with every configuration at gmin = 1e-15 S. The pair, the translinear loop and the ring were simulated extracted from their layouts with capacitance, and faite_rail, faite_bias, faite_ladder_ref, faite_ladder and faite_servo as schematics with estimated wire loads, so signoff's table calls every row that a whole-macro or core-rail run made "met on the schematic". translinear_law runs the extracted translinear loop alone, and the logic and flow rows no transistors. An earlier clean-clone run of ee604ff, whose circuits and benches are the same and whose configuration gave the supply rows later, printed the same figures in 2,003 s and 222 CPU-minutes (design notes, Tests).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| e0_trimmed, eV | at most 0.01 | 0.00120 (tap 49) | 0.00237 (tap 47) | 0.00348 (tap 49) |
-| e0_trimmed_mismatch, eV, 5 samples at tt | at most 0.01 | 0.00138, 0.00182, 0.00139, 0.00195, 0.00305 (taps 52, 54, 41, 48, 54) | | |
-| arrhenius_linearity | at most 0.05 | 0.01578 (samples 0.00823 to 0.02622) | 0.01158 | 0.01956 |
-| power_active, uW, tap 0 | at most 15 | 10.0 | | |
-| power_down, nA | at most 50 | 1.56 | | |
-| startup, ms, tap 49 | at most 50 | 1.86 | 9.30 | 0.355 |
-| servo_phase_margin, degrees | at least 55 | 70.2 | 70.0 | 73.0 |
-| ladder_loop_phase_margin, degrees | at least 55 | 73.9 | 74.9 | 73.6 |
-| model_frequency, % (model against the whole macro) | at most 3 | 0.37 | | |
-| e0_untrimmed, eV, on the model (stretch) | at most 0.02 | 0.0111 | 0.0146 | 0.0135 |
-| function, %, n = 2 | at most 1 | 0 (tap 51, 27 edges a window or more) | 0 (tap 37, 30 or more) | 0 (tap 63, window_select 3, 31 or more) |
+| e0_trimmed, eV | at most 0.01 | 0.00136 (tap 48) | 0.00177 (tap 47) | 0.00163 (tap 48) |
+| e0_trimmed_mismatch, eV, 5 samples at tt | at most 0.01 | 0.00036, 0.00116, 0.00229, 0.00209, 0.00054 (taps 43, 44, 50, 49, 51) | | |
+| arrhenius_linearity | at most 0.05 | 0.00901 (samples 0.00635 to 0.00984) | 0.00624 | 0.01876 |
+| power_active, uW, tap 0 | at most 15 | 10.04 | | |
+| power_down, nA | at most 50 | 1.25 | | |
+| startup, ms, tap 49 | at most 50 | 1.94 | 9.33 | 0.407 |
+| servo_phase_margin, degrees | at least 55 | 70.5 | 70.3 | 73.6 |
+| ladder_loop_phase_margin, degrees | at least 55 | 76.0 | 74.5 | 77.9 |
+| model_frequency, % (model against the whole macro) | at most 3 | 0.41 | | |
+| e0_untrimmed, eV, on the model (stretch) | at most 0.02 | 0.0102 | 0.0126 | 0.0115 |
+| function, %, n = 2 | at most 1 | 0 (tap 51, 26 edges a window or more) | 0 (tap 37, 30 or more) | 0 (tap 63, window_select 3, 29 or more) |
 | function_modes, % | at most 1 | 0 (5 windows over n = 1, 4 and 2, across a power-down and a clear) | | |
 | logic_bench, failures | 0 | 0 | | |
 | logic_bench_coverage, windows | at least 200 | 242 | | |
@@ -59,26 +59,38 @@ The figures below come from a run of `.ci/run` in a fresh clone of commit dd89cb
 | flow_setup_slack, ns | at least 0 | 3986.1 | | |
 | flow_hold_slack, ns | at least 0 | 0.191 | | |
 | flow_route_violations | 0 | 0 | | |
+| supply_sensitivity (the project's own) | at most 0.01 | 1.33e-4 (tap 48: 4.5e-7) | 1.41e-4 (tap 47: 8.1e-5) | 5.5e-5 (tap 48: 4.5e-5) |
+| supply_ripple (the project's own) | at most 0.01 | 5.5e-4 (100 kHz) | 3.3e-4 (the worst frequencies) | 2.0e-3 (the worst frequencies, tap 0 at 282 kHz) |
+| supply_ripple_edges (the project's own) | 0 | 0 | 0 | 0 |
+| core_rail_phase_margin, degrees (the project's own) | at least 55 | 69.2 | 70.8 | 66.3 |
+| core_rail_rejection, dB (the project's own) | at least 20 | 32.2 | 34.0 | 28.6 |
+| core_rail_level, mV (the project's own) | at most 20 | 3.04 | 2.18 | 5.37 |
+| core_rail_powerup, us (the project's own) | at most 1000 | 38.9 | 54.0 | 28.2 |
+| ladder_ref_offset, mV (the project's own) | at most 1 | 0.142 | 0.135 | 0.218 |
+| mb_saturation (the project's own) | at least 1 | 1.83 | 1.73 | 1.98 |
+| translinear_input_phase_margin, degrees (the project's own) | at least 55 | 90.5 | 90.6 | 90.1 |
+| translinear_law, % (the project's own, extracted) | at most 3 | 0.907 | 0.886 | 0.729 |
 | enable_to_window, ms (the project's own) | at least 50 | 62.53 | | |
-| translinear_law, % (the project's own) | at most 3 | 0.686 | 0.635 | 0.675 |
-| fout_edge, ns (the project's own) | at most 5 | 0.65 | 1.69 | 0.35 |
+| fout_edge, ns (the project's own) | at most 5 | 0.74 | 0.36 | 0.33 |
+| rail_loop_phase_margin, degrees (the project's own) | at least 55 | 71.3 | 66.2 | 85.7 |
+| follower_loop_phase_margin, degrees (the project's own) | at least 55 | 82.8 | 71.4 | 86.6 |
 | ring_single_edge (the project's own) | 0 | 0 | 0 | 0 |
 | ring_single_edge_mismatch, 10 samples at tt (the project's own) | 0 | 0 in every sample | | |
-| rail_loop_phase_margin, degrees (the project's own) | at least 55 | 68.5 | 66.0 | 66.8 |
-| follower_loop_phase_margin, degrees (the project's own) | at least 55 | 61.4 | 69.1 | 75.3 |
-| ring_supply_low_current, 3.5 nA (the project's own) | 0.99 to 1.01 | 1.0004 | within 0.99894 to 1.0004 | 0.99894 |
-| ring_supply_high_current, 167 nA (the project's own) | 0.99 to 1.01 | 1.0004 | within 0.99937 to 1.0004 | 0.99937 |
-| pair_k_tt, pair_k_ss_cold, pair_k_ff_hot (the project's own, the model's K) | within 4% of 22.88, 21.83 and 23.91 | 22.877 | 21.828 | 23.913 |
+| ring_supply_low_current, 3.5 nA (the project's own) | 0.99 to 1.01 | 0.99987 | 0.99913 | 1.00003 |
+| ring_supply_high_current, 167 nA (the project's own) | 0.99 to 1.01 | 1.00054 | 0.99937 | 0.99991 |
+| pair_k_tt, pair_k_ss_cold, pair_k_ff_hot (the project's own, the model's K) | within 4% of 22.35, 22.30 and 22.40 | 22.347 | 22.302 | 22.397 |
 
-Each loop row gives the smallest margin of its cases. The servo's DC loop gain was 93.2, 92.9 and 88.0 dB at the 0.2 eV tap and 77.4, 77.0 and 78.3 dB at tap 0 (tt, ss_cold, ff_hot), where the positive path through the pair had a gain G of 0.84, 0.83 and 0.75, so the drop between the two taps is the factor 1 - G that a cut at the inverting input would not show. The ladder loop's DC gain was 60.4 to 60.6 dB. The start-up figure is the last time at which IOUT, averaged over one ring period, lay more than 2% from its settled value, so it is never shorter than one ring period (9.2 ms at ss_cold). The ring_supply figures at ss_cold are given as the run's range, because its table gives the worst and the extremes of each row over the corners.
+Each loop row gives the smallest margin of its cases. The servo's DC loop gain was 93.2, 92.8 and 89.4 dB at tap 49 and 75.0, 75.1 and 75.9 dB at tap 0 (tt, ss_cold, ff_hot), where the positive path through the pair had a gain G of 0.85, 0.84 and 0.76, so the drop between the two taps is the factor 1 - G that a cut at the inverting input would not show. The core rail's loop, broken at the pass device's drain, had a DC gain of 77.0 to 82.4 dB at tt, 76.4 to 77.8 dB at ss_cold and 75.6 to 81.1 dB at ff_hot over tap 63 and tap 0 with the ring held either way; the ring rail's 40.3 to 62.4 dB, the follower's 62.3 to 67.1 dB, the ID2 input mirror's 32.1 to 38.2 dB and the ladder loop's 64.3 to 67.1 dB. translinear_input_phase_margin is tap 63's: at tap 0 the mirror's loop record turns its phase through 180 degrees above unity gain, which no margin describes, and the case is open in signoff/pending (mirror_loop_tap0). The start-up figure is the last time at which IOUT, averaged over one ring period, lay more than 2% from its settled value, so it is never shorter than one ring period, and at ss_cold it is that period, 9.33 ms.
 
-The model bench fits the model (model/faite_model.py) to DC sweeps of the chain with the ring replaced by its input diode, to the extracted pair alone with MB off for the leakage, and to the extracted ring alone with a bench current at iout, trims it at 0 and 100 C, and compares it with the whole macro at the trimmed tap, at seven temperatures at tt and at the corner's own temperature elsewhere (0.378% at ss_cold and 0.407% at ff_hot). Its trim agreed with the arrhenius bench's at tt and ff_hot (tap 49) and gave tap 48 at ss_cold, where arrhenius chose 47. It took 9.1, 3.3 and 3.8 CPU-minutes at tt, ss_cold and ff_hot. The untrimmed E0 draws the model's n, dV offset, current factor and translinear gain from the spreads of eight mismatch seeds of the chain. K lies above sixteen because MB's drain sits higher than MA's. The count-noise estimate is in the datasheet.
+supply_sensitivity is |ln(f at 1.98 V / f at 1.62 V)| of the whole macro at the corner's temperature, timed at ring node n3, at the corner's 0.2 eV tap and at tap 0; in a `signoff sim` run of d35c20f, with every branch on vdd, it was 0.0989 at tap 49 and 0.0743 at tap 0 at tt. supply_ripple adds the front end's shift of IOUT, with the ring's input diode as its load and averaged over whole ripple periods once settled, to the ring alone under the same ripple at a fixed IOUT, at 10 kHz, 100 kHz, 1 MHz, 10 MHz, at the worst frequencies of the AC transfers from vdd to dV (vga - vtap) and to the ring's rail, and after a 100 mV step, each against the same run without it; in that run before the core rail the front end alone shifted ln f by 0.537 at 100 kHz. `make ripple` runs the whole macro under the same ripple, outside CI, into [doc/ripple_records.md](doc/ripple_records.md): the 0.2 eV tap up to 100 kHz and tap 0 up to 10 MHz and after the step, at tt. In its run of 06:33 UTC on 2026-12-24, on the circuits and benches of 5f079d7, the largest shift was 2.1e-4, at tap 0 under 100 kHz, and every case was met.
+
+The model bench fits the model (model/faite_model.py) to DC sweeps of the chain with the ring replaced by its input diode, to the extracted pair alone with MB off for the leakage, and to the extracted ring alone with a bench current at iout, trims it at 0 and 100 C, and compares it with the whole macro at the trimmed tap, at seven temperatures at tt and at the corner's own temperature elsewhere. The untrimmed E0 draws the model's n, dV offset, current factor and translinear gain from the spreads of eight mismatch seeds of the chain. K lies above sixteen because MB's drain sits higher than MA's. The count-noise estimate is in the datasheet.
 
 The logic bench (benches/logic.py) runs two Icarus testbenches. rtl/tb_faite_logic.sv drives the logic with seeded random rings, settings, clears and power-downs, plus directed saturation, window-edge and reset cases, and compares every clk cycle with a reference model of its own. rtl/tb_faite_reset.sv resets six copies of the logic, with known inputs and with fout and clear unknown, with clk running and stopped, from power-up and in mid-run. The flow (flow/run.py, described in flow/README.md) runs the stock OpenROAD flow on sky130hd with the slow and fast corners and a 5% derate, clk at 32.768 kHz and fout at 250 kHz, and the Gray bus bounded by one fout period.
 
-Five planted faults were each caught in that run. In signoff/faite.toml, tests/faults/bias_clamp_gate.patch fails power_down, tests/faults/logic_gray_shift.patch fails logic_bench, and tests/faults/pair_mb_fifteen.patch (fifteen MB units in the pair's schematic and layout) fails the pair_k row of each corner, as three entries, with K of 21.49, 20.51 and 22.46 at tt, ss_cold and ff_hot. bias_clamp_gate raised the power-down current to 667 nA and logic_gray_shift gave 105,557 failures. In signoff/faite_pair.toml, tests/faults/pair_unit_width.patch is caught by LVS. The drawn cells' configurations gave zero DRC errors and an LVS match, with pair_e0, translinear_law_extracted and ring_constant_extracted met. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md), where every row was met at all six crossings in a run of 07:03 UTC on 2026-12-23. The benches that it ran and the circuits have not changed since, but it was not run again on this commit.
+Five planted faults were each caught in that run. In signoff/faite.toml, tests/faults/bias_clamp_gate.patch fails power_down, tests/faults/logic_gray_shift.patch fails logic_bench, and tests/faults/pair_mb_fifteen.patch (fifteen MB units in the pair's schematic and layout) fails the pair_k row of each corner, as three entries. In signoff/faite_pair.toml, tests/faults/pair_unit_width.patch is caught by LVS. The drawn cells' configurations gave zero DRC errors and an LVS match, with pair_e0, translinear_law_extracted and ring_constant_extracted met. The crossings of the ranges are in [doc/crossings.md](doc/crossings.md): in a run of `make crossings` that ended at 06:39 UTC on 2026-12-24, on the circuits and benches of 5f079d7, every row was met at all six crossings, among them supply_sensitivity at 2.4e-4 or less, supply_ripple at 0.0057 or less (ff, 1.62 V, 100 C, high passives), core_rail_phase_margin at 67.0 degrees or more, core_rail_rejection at 26.1 dB or more, ladder_ref_offset at 0.218 mV or less, mb_saturation at 1.70 or more and startup at 6.98 ms or less.
 
-signoff/pending holds no open item. `make plots` draws the datasheet's curves from a whole sign-off run and the model's records. `.ci/run` prints its wall and CPU time. At 153 CPU-minutes, a 2-core machine would need roughly 80 minutes (an estimate from the CPU time, not run).
+signoff/pending lists what stays open, with its reason: parts of the later plan not built yet, the ring's iout compliance at tap 0 and -20 C, the core rail's level over mismatch (core_rail_mismatch), the input mirror's loop record at tap 0 (mirror_loop_tap0), the datasheet's corrections, and one tool note. `make plots` draws the datasheet's curves from a whole sign-off run and the model's records. `.ci/run` prints its wall and CPU time. At 156 CPU-minutes, a 2-core machine would need roughly 80 minutes (an estimate from the CPU time, not run).
 
 ## Running
 

@@ -12,12 +12,12 @@ A change of n_select or window_select takes effect at the next window boundary, 
 
 Every nanoampere branch runs from vcore, a 1.4 V rail (7/3 of vref) that the macro makes from vdd, so the count follows neither the supply's level nor its ripple. Only the power-down inverter's vdd side, the ring's level shifter and the fout buffer run from vdd. The rail needs no pin and no external capacitor. In power-down vcore is tied to vdd and every branch is off.
 
-The power-down current below is the analog macro's supply current with pd high, from `signoff sim` runs of the powerdown bench of 2026-12-23 (the pair, translinear loop and ring extracted, the other cells schematic). The specification holds it at typical, 27 C. It is leakage, so it grows steeply with temperature.
+The power-down current below is the analog macro's supply current with pd high, from `signoff sim` runs of the powerdown bench of 2026-12-24 on the circuits of 5f079d7 (the pair, translinear loop and ring extracted, the other cells schematic). The specification holds it at typical, 27 C. It is leakage, so it grows steeply with temperature.
 
 | corner | temperature | power-down current |
 |---|---|---|
 | ss_cold | -20 C | 0.086 nA |
-| tt | 27 C | 0.89 nA |
+| tt | 27 C | 1.25 nA |
 | tt | 100 C | 45.7 nA |
 | ff_hot | 100 C | 340 nA |
 

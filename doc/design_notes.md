@@ -33,7 +33,7 @@ The five mismatch samples at tt trimmed within 0.0024 eV (taps 41 to 53), agains
 
 **A low-threshold input diode broke the product law at ff_hot.** From a 1.4 V core rail the ID2 input diode left MB 14 to 62 mV at tap 0. A pfet_01v8_lvt diode gave MB the headroom, but at ff, 100 C and about 1 nA its VSG was a few kT/q, so MP1 left saturation against MP2 and translinear.sp gave 17.7 to 61% against the 3% limit. MP1 and MP2 stay regular pfets, and their gate is driven one low-threshold follower VGS below id2, which gives MB 0.22 V or more at tap 0. A cascode on MB's drain was not used, because it stacks another drop on the same rail.
 
-**The first followers ran MP1 into triode or closed loops of their own.** A regular nfet follower had so much body effect that MP1 kept 31 mV at tap 63 and IOUT/ID2 read 20 to 80% high, so the follower is low-threshold, W = 4 um, L = 0.5 um. Its bias copied from MF read positive feedback in the follower loop at DC (through MB's DIBL, sb and M2 onto ib_tl1), and copied from MSA it made a loop through IOUT and sa that peaked 60 times at ff, tap 0. The bias is now a copy of M1, carried to vss through a pfet and nfet mirror, and a 50 fF MIM from pgate to id2 carries id2 past the follower's pole, which took the input loop's margin from 55 to 61 degrees to 88 degrees or more.
+**The first followers ran MP1 into triode or closed loops of their own.** A regular nfet follower had so much body effect that MP1 kept 31 mV at tap 63 and IOUT/ID2 read 20 to 80% high, so the follower is low-threshold, W = 4 um, L = 0.5 um. Its bias copied from MF read positive feedback in the follower loop at DC (through MB's DIBL, sb and M2 onto ib_tl1), and copied from MSA it made a loop through IOUT and sa that peaked 60 times at ff, tap 0. The bias is now a copy of M1, carried to vss through a pfet and nfet mirror, and a 50 fF MIM from pgate to id2 carries id2 past the follower's pole, which took the input loop's margin from 55 to 61 degrees to 88 degrees or more. That figure is tap 63's. At tap 0 the loop record's phase turns up through 180 degrees near 500 to 700 kHz while |T| is 7 to 19 at tt (about 3.5 at ff_hot), so the 462 degrees that the loops bench prints there is no margin; a sweep at 200 points a decade gives the same phase, a lead such as right-half-plane poles of the opened loop give; a front-end run at tap 0 under 10 MHz ripple shows no oscillation between 0.2 and 2 MHz, and the case is open in signoff/pending (mirror_loop_tap0).
 
 ## Servo and ladder reference
 
@@ -171,6 +171,8 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 **The sign-off overran its CPU budget.** The run that CI failed on took 56 minutes and 238 CPU-minutes, mostly in the Arrhenius runs at a three-hundredth of a period and in whole-circuit runs whose clock cut every step (both above). With those fixed, the clean-clone run of dd89cbb took 26 minutes and 153 CPU-minutes.
 
 **The sign-off overran its CPU budget again.** The CI run of 8233a7f, the first with the core rail, took 2893 s and 291 CPU-minutes and failed: the supply sensitivity at ff_hot ran out of time (above), and the supply benches ran two simulations each beside signoff's own parallel corners and samples. One arrhenius simulation took 23.4 CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores, so running more simulations than cores costs CPU time as well as wall time. Every bench now runs one simulation at a time unless FAITE_WORKERS says otherwise, and the supply benches start from operating points (above).
+
+**The same sign-off took 222 CPU-minutes in one run and 156 in the next.** The clean-clone CI run of ee604ff, started 19 minutes after the machine booted, ended SIGNOFF PASS on all four configurations but took 2003 s and 222 CPU-minutes, over the 30 minutes and 3 CPU-hours. Its eight Arrhenius jobs took about 2500 CPU-seconds, and the same eight jobs run alone on the machine an hour later took 1630 with the same time points in every run, so the same work cost about half as much again in that run; what slowed it lies outside the project's runs and was not found. supply_ripple, which runs its cases one at a time for about eight minutes a corner, started 22 minutes in, because signoff starts the benches in the order of their first rows, locked rows first, and it set the wall time. The supply rows now come first among the project's own, and the clean-clone run of 5f079d7 took 1233 s and 156 CPU-minutes (153.0 user, 2.8 system) with the same figures, supply_ripple starting 10 minutes in.
 
 **A run from the operating point found the core rail off its level in mismatch samples.** To cut the Arrhenius runs' cost, they were started from the enabled macro's operating point, as the supply bench's are. At tt the nominal run gave the same trim and figures, but three of five mismatch samples stopped on the vcore check: their operating points at 0 C put vcore at 1.346, 1.450 and 1.363 V, and the other two at 1.385 and 1.412 V, against 1.401 V nominal. At DC the divider's stack of low-threshold pfet diodes sets fb, and a DC sweep of the same samples without signoff's .spiceinit gave 1.336 to 1.406 V. The transient runs from power-down see the capacitive divider's level for seconds, so no bench that runs today has seen the rail's DC level over mismatch. The Arrhenius runs start from power-down again, and the rail's level over mismatch is open in signoff/pending (core_rail_mismatch).
 
