@@ -172,7 +172,7 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 
 **The sign-off overran its CPU budget again.** The CI run of 8233a7f, the first with the core rail, took 2893 s and 291 CPU-minutes and failed: the supply sensitivity at ff_hot ran out of time (above), and the supply benches ran two simulations each beside signoff's own parallel corners and samples. One arrhenius simulation took 23.4 CPU-seconds alone, 29.4 beside ten others and 42.4 beside eighteen on the 8 cores, so running more simulations than cores costs CPU time as well as wall time. Every bench now runs one simulation at a time unless FAITE_WORKERS says otherwise, and the supply benches start from operating points (above).
 
-**The same sign-off took 222 CPU-minutes in one run and 156 in the next.** The clean-clone CI run of ee604ff, started 19 minutes after the machine booted, ended SIGNOFF PASS on all four configurations but took 2003 s and 222 CPU-minutes, over the 30 minutes and 3 CPU-hours. Its eight Arrhenius jobs took about 2500 CPU-seconds, and the same eight jobs run alone on the machine an hour later took 1630 with the same time points in every run, so the same work cost about half as much again in that run; what slowed it lies outside the project's runs and was not found. supply_ripple, which runs its cases one at a time for about eight minutes a corner, started 22 minutes in, because signoff starts the benches in the order of their first rows, locked rows first, and it set the wall time. The supply rows now come first among the project's own, and the clean-clone run of 5f079d7 took 1233 s and 156 CPU-minutes (153.0 user, 2.8 system) with the same figures, supply_ripple starting 10 minutes in.
+**The same sign-off took 222 CPU-minutes in one run and 156 in the next.** The clean-clone CI run of ee604ff, started 19 minutes after the machine booted, ended SIGNOFF PASS on all four configurations but took 2003 s and 222 CPU-minutes, over the 30 minutes and 3 CPU-hours. Its eight Arrhenius jobs took about 2500 CPU-seconds, and the same eight jobs run alone on the machine an hour later took 1630, with the same time points in the three tt runs compared (0, 100 and -20 C), so the same work cost about half as much again in that run; what slowed it lies outside the project's runs and was not found. supply_ripple, which runs its cases one at a time for about eight minutes a corner, started 22 minutes in, because signoff starts the benches in the order of their first rows, locked rows first, and it set the wall time. The supply rows now come first among the project's own, and the clean-clone run of 5f079d7 took 1233 s and 156 CPU-minutes (153.0 user, 2.8 system) with the same figures, supply_ripple starting 10 minutes in, and that of 4c01bea, whose changes since are text, took 1267 s and 160 CPU-minutes with the same figures again.
 
 **A run from the operating point found the core rail off its level in mismatch samples.** To cut the Arrhenius runs' cost, they were started from the enabled macro's operating point, as the supply bench's are. At tt the nominal run gave the same trim and figures, but three of five mismatch samples stopped on the vcore check: their operating points at 0 C put vcore at 1.346, 1.450 and 1.363 V, and the other two at 1.385 and 1.412 V, against 1.401 V nominal. At DC the divider's stack of low-threshold pfet diodes sets fb, and a DC sweep of the same samples without signoff's .spiceinit gave 1.336 to 1.406 V. The transient runs from power-down see the capacitive divider's level for seconds, so no bench that runs today has seen the rail's DC level over mismatch. The Arrhenius runs start from power-down again, and the rail's level over mismatch is open in signoff/pending (core_rail_mismatch).
 
