@@ -210,7 +210,7 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - S12
      - Documents contradicted their runs in several places and left out the user's recipes.
      - Minor
-     - The power-down current over temperature is in the datasheet from this landing's run. The rest is not built yet.
+     - The datasheet's power-down current, count noise and trim taps come from the project's runs, and its tap range at ss_cold is narrowed. The rest is not built yet.
      - signoff/pending: datasheet_corrections
    * - V1
      - ladder_ref's follower drained into a diode that needed about 1.58 V at ss, -20 C, so from 1.4 V I_R fell from 454 to 398 nA.

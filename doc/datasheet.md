@@ -29,7 +29,7 @@ The power-down current below is the analog macro's supply current with pd high, 
 2. Compute E0 = k·ln(f100/f0)/(1/273.15 K - 1/373.15 K).
 3. Set tap to round((25 + tap) × 0.2 eV / E0 - 25), and measure once more. If E0 is still more than half a step (about 1.4 meV) from its target, correct again from the two measurements.
 
-The tap that gives 0.2 eV was 49 at tt and ff_hot and 48 at ss_cold in the arrhenius runs listed in the README.
+The tap that gives 0.2 eV was 48 at tt and ff_hot and 47 at ss_cold in the arrhenius runs of the clean-clone CI run that the README names.
 
 ## Window for each setting
 
@@ -48,19 +48,19 @@ Tap 0 gives the fastest ring of any setting, so its rows bound every setting bel
 
 ## Count noise
 
-The count of a window varies from window to window with the noise of IOUT. The figures below are an estimate from `.noise` of IOUT on the schematic chain with the extracted pair and translinear loop, the ring replaced by its input diode, from 10 uHz to 10 kHz, carried through the model's df/dIOUT into the count of a 500 ms window at the 0.2 eV tap. They leave out the ring's own jitter. They come from `signoff sim` runs of the model bench of 2026-12-23 (model/faite_model.py, fitted at each corner), in which the poly resistors carried 0.15 to 0.35% of the noise power of IOUT.
+The count of a window varies from window to window with the noise of IOUT. The figures below are an estimate from `.noise` of IOUT on the schematic chain with the extracted pair and translinear loop, the ring replaced by its input diode, from 10 uHz to 10 kHz, carried through the model's df/dIOUT into the count of a 500 ms window at the tap that the model's trim gives (48 at tt and ff_hot, 47 at ss_cold). They leave out the ring's own jitter. They are the count_noise_rms and count_window lines of `signoff sim` runs of the model bench (model/faite_model.py, fitted at each corner) at each corner on 2026-12-24, on commit c3ffda2, whose circuits and benches are those of the CI run that the README names; those runs' model_frequency and e0_untrimmed agree with that CI run's to the README's digits. In them the poly resistors carried 0.18 to 0.39% of the noise power of IOUT.
 
-| corner | -20 C, counts rms | 100 C, counts rms |
+| corner | -20 C, counts rms in a window of | 100 C, counts rms in a window of |
 |---|---|---|
-| tt | 0.31 in 69 | 4.0 in 1278 |
-| ss_cold | 0.28 | 3.7 |
-| ff_hot | 0.38 | 4.7 |
+| tt | 0.197 in 71.7 | 2.87 in 1337.3 |
+| ss_cold | 0.193 in 69.4 | 2.84 in 1286.5 |
+| ff_hot | 0.226 in 83.8 | 3.17 in 1568.1 |
 
 Flicker noise dominates, so the figure depends on the lowest frequency taken, here about once a day.
 
 ## Tap range and the day's stress
 
-These come from the model fitted at each corner, in the run of `make records` of 2026-12-23, which writes [model_records.md](model_records.md) with E0 at every tap. E0 of IOUT runs from about 0.06 eV at tap 0 to 0.23 eV at tap 63 at every corner, in steps of 1.1 to 3.0 meV, so the 0.1 to 0.2 eV range is covered in steps finer than 5 meV. At the trimmed tap, ln f at 1 C steps from -20 to 100 C lies within 0.017 to 0.026 of its fitted line.
+The model's figures in this section come from the model fitted at each corner, in the run of `make records` of 2026-12-23, which writes [model_records.md](model_records.md) with E0 at every tap. On the model, E0 of IOUT runs from about 0.06 eV at tap 0 to 0.23 eV at tap 63 at tt, in steps of 1.2 to 3.0 meV, so at tt the 0.1 to 0.2 eV range is covered in steps finer than 5 meV; the model is fitted at taps 41 and 57, so its figures at the other taps are extrapolated. At ss_cold the whole macro reaches 0.1 eV only at tap 0, and a trim of the count for 0.1 eV ends there with no code to spare: the ring's input diode lowers IOUT at the cold end (iout_compliance, open in signoff/pending), and the ring's f/IOUT rises with temperature at that current. No bench in sign-off measures E0 at tap 0. At the trimmed tap, ln f at 1 C steps from -20 to 100 C lies within 0.017 to 0.026 of its fitted line.
 
 Over a day that climbs linearly from 30 to 90 C and comes back, acc at the trimmed tap with 500 ms windows reads more stress than the ideal Arrhenius integral, both taken relative to a day at 60 C:
 
