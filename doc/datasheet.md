@@ -60,7 +60,7 @@ Flicker noise dominates, so the figure depends on the lowest frequency taken, he
 
 ## Tap range and the day's stress
 
-The model's figures in this section come from the model fitted at each corner, in the run of `make records` of 2026-12-23, which writes [model_records.md](model_records.md) with E0 at every tap. On the model, E0 of IOUT runs from about 0.06 eV at tap 0 to 0.23 eV at tap 63 at tt, in steps of 1.2 to 3.0 meV, so at tt the 0.1 to 0.2 eV range is covered in steps finer than 5 meV; the model is fitted at taps 41 and 57, so its figures at the other taps are extrapolated. At ss_cold the whole macro reaches 0.1 eV only at tap 0, and a trim of the count for 0.1 eV ends there with no code to spare: the ring's input diode lowers IOUT at the cold end (iout_compliance, open in signoff/pending), and the ring's f/IOUT rises with temperature at that current. No bench in sign-off measures E0 at tap 0. At the trimmed tap, ln f at 1 C steps from -20 to 100 C lies within 0.017 to 0.026 of its fitted line.
+The model's figures in this section come from the model fitted at each corner, in the run of `make records` of 2026-12-23, which writes [model_records.md](model_records.md) with E0 at every tap. On the model, E0 of IOUT runs from about 0.06 eV at tap 0 to 0.23 eV at tap 63 at tt, in steps of 1.2 to 3.0 meV, so at tt the 0.1 to 0.2 eV range is covered in steps finer than 5 meV; the model is fitted at taps 41 and 57, so its figures at the other taps are extrapolated. The whole macro's ring at tap 0, timed at 1.62 V in `signoff sim` runs of the supply_sensitivity bench at 0 and 100 C on 2026-12-24 (commit 14a471e), gave E0 of the count of 0.0784 eV at tt and 0.1021 eV at ss_cold by the Trim section's formula. At ss_cold a trim of the count for 0.1 eV therefore ends at tap 0, 2 meV above its target, with no code to spare; the model gives 0.0612 eV of IOUT there, and at tap 0 and the cold end the ring's input diode also lowers IOUT (iout_compliance, open in signoff/pending). No row of sign-off holds E0 at tap 0. At the trimmed tap, ln f at 1 C steps from -20 to 100 C lies within 0.017 to 0.026 of its fitted line.
 
 Over a day that climbs linearly from 30 to 90 C and comes back, acc at the trimmed tap with 500 ms windows reads more stress than the ideal Arrhenius integral, both taken relative to a day at 60 C:
 

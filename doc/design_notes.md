@@ -164,6 +164,8 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 
 **The model fault reran the whole model bench.** A fault reruns its row's bench at every corner, and the model bench took about 18 CPU-minutes over the three. The rows on K now come from model_pair, the same bench given the argument pair, which fits only the chain's DC runs and the pair's leakage in about 15 s a corner.
 
+**The datasheet gave the model's tap range as the macro's.** The model is fitted at taps 41 and 57, and its E0 of IOUT at tap 0, about 0.06 eV at every corner, stood in the datasheet as the macro's. The whole macro's ring at tap 0 gave E0 of the count of 0.1021 eV at ss_cold (supply_sensitivity at 0 and 100 C, 2026-12-24), so no code is left below 0.1 eV there. The datasheet now gives the model's range at tt only and that run's figures at tap 0; the model refusing taps outside its fit is open in signoff/pending (model_range).
+
 ## Tests
 
 **A test hid the model package.** The logic bench's tests put benches/ on Python's path to import the bench, so `import model` in the model's tests found benches/model.py, and pytest stopped on an import error when both ran together. Each test now loads the bench it needs from its file path.
@@ -181,3 +183,5 @@ At ss_cold and ff_hot the sensitivity read 7.35e-5 and 7.77e-5 in the same runs.
 **A coarser step cost more.** At 50 steps a ring period instead of 100, the Arrhenius runs at tt took 30% fewer time points (877 against 1249 at 0 C) but 2361 CPU-seconds against 2012 for the nominal run and five samples, because each step took more Newton iterations. The step stays at a hundredth of a period.
 
 **ngspice's Sparse 1.3 solver cost a quarter of the whole-macro runs.** ngspice 45 here uses Sparse 1.3 unless told otherwise. With `.option klu` the same Arrhenius run at tt, 0 C took 22.1 CPU-seconds against 30.8, with ring periods within 4e-5, and the nominal run and five samples at tt took 1510 CPU-seconds against 2012, with the same trims and E0 errors to 1e-5 eV. The Arrhenius, system, modes, ring, start-up, power and model decks now use KLU. The supply benches' decks keep Sparse, because they start from a warm .nodeset, which KLU can't take: with it the supply sensitivity at tt stopped on "doAnalyses: out of memory" after the warning that KLU cannot create a matrix element for a .nodeset. The model's noise deck keeps Sparse too, because KLU breaks .noise.
+
+**The same sign-off took 476 CPU-minutes.** The clean-clone CI run of 14a471e, whose changes since 5f079d7 are text, ended SIGNOFF PASS on all four configurations with the same figures, but took 3813 s and 476 CPU-minutes (471.2 user, 4.6 system), against 156 to 222 CPU-minutes before, over the 3 CPU-hours. The model bench at tt took 1230 CPU-seconds alone on the machine before that run and 1305 within it, so the run's own load did not make the difference. The machine was a KVM guest on an Intel Xeon at 2.0 GHz; the processors of the earlier runs are not on record, and why the same work cost about 2.7 times as much was not found. Nothing has been cut yet.
